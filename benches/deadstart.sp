@@ -20,13 +20,15 @@ Vinn inn_source 0 0.9
 * supply, so that the pair carries nothing and the loop would hold itself there. These nodes are
 * held while the first point is solved, and the transient starts from it.
 .ic v(outp)=0 v(outn)=0 v(xdut.sump)=0 v(xdut.sumn)=0 v(xdut.xinp)=0.9 v(xdut.xinn)=0.9
-+ v(xdut.xcore.xota.stage1p)={vdd} v(xdut.xcore.xota.stage1n)={vdd}
++ v(xdut.xcore.stage1p)={vdd} v(xdut.xcore.stage1n)={vdd}
+
+.csparam half_vdd = {vdd / 2}
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(outp) v(outn) v(xdut.vcm) v(reset) v(xdut.sump) v(xdut.sumn) v(xdut.xcore.xota.kick)
+save v(outp) v(outn) v(xdut.vcm) v(reset) v(xdut.sump) v(xdut.sumn) v(xdut.xcore.kick)
 tran 2n 20u
 let vocm = (v(outp) + v(outn)) / 2
 let vocm_start_v = vocm[0]
@@ -36,12 +38,12 @@ meas tran vocm_v find vocm at=20u
 * SUMMING NODES
 * their common mode reaches vcm through the reset path, with R_rst (Cin + Cf) near 2.5 us
 let sum_cm = (v(xdut.sump) + v(xdut.sumn)) / 2
-meas tran sum_cm_release_v find sum_cm when v(reset)=0.9 fall=1
+meas tran sum_cm_release_v find sum_cm when v(reset)=$&half_vdd fall=1
 
 let outp = v(outp)
 let outn = v(outn)
 let vcm = v(xdut.vcm)
-let kick = v(xdut.xcore.xota.kick)
+let kick = v(xdut.xcore.kick)
 wrdata deadstart.data outp outn vcm sum_cm kick
 .endc
 .end

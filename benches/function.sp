@@ -14,13 +14,15 @@ Vdd vdd 0 {vdd}
 Vref_supply vref 0 {vdd}
 Iref vref iref 10u
 
+.csparam half_vdd = {vdd / 2}
+
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(reset)
 tran 2n 36u
-meas tran release2 when v(reset)=0.9 fall=2
+meas tran release2 when v(reset)=$&half_vdd fall=2
 let release2_us = release2 * 1e6
 print release2_us
 let vdiff = v(outp) - v(outn)

@@ -17,13 +17,15 @@ Iref vref iref 10u
 Vinp inp_source 0 0.9
 Vinn inn_source 0 0.9
 
+.csparam half_vdd = {vdd / 2}
+
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(reset)
 tran 2n 6u
-meas tran release1 when v(reset)=0.9 fall=1
+meas tran release1 when v(reset)=$&half_vdd fall=1
 let release1_us = release1 * 1e6
 print release1_us
 let vdiff = v(outp) - v(outn)

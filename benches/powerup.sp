@@ -16,15 +16,22 @@ Iref vref iref pwl(0 0 2u 10u)
 Vinp inp_source 0 0.9
 Vinn inn_source 0 0.9
 
+.csparam half_vdd = {vdd / 2}
+
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(outp) v(outn) v(xdut.vcm) i(Vdd) v(reset)
+save v(outp) v(outn) v(xdut.vcm) i(Vdd) v(reset) v(xdut.xcore.kick)
 tran 2n 22u uic
-meas tran release1 when v(reset)=0.9 fall=1
+meas tran release1 when v(reset)=$&half_vdd fall=1
 let release1_us = release1 * 1e6
 print release1_us
+
+* START-UP DEVICE
+* kick must be back near 0 V once the channel is released
+meas tran kick_idle_v max v(xdut.xcore.kick) from=12u to=22u
+print kick_idle_v
 let vocm = (v(outp) + v(outn)) / 2
 meas tran vocm_v find vocm at=22u
 meas tran vcm_v find v(xdut.vcm) at=22u

@@ -1,7 +1,6 @@
 rishold loop stability by Tian's method
 .include ../spice/bias.spice
-.include ../spice/ota.spice
-.include ../spice/reset_switch.spice
+.include ../spice/core.spice
 .include ../spice/switch_driver.spice
 .include ../spice/hp_network.spice
 .include ../spice/test_mux.spice
@@ -24,13 +23,12 @@ Rinp inp_source inp 200
 Rinn inn_source inn 200
 
 * CHANNEL
-* The core's contents are wired here so that the loop can be broken at the OTA outputs. The
-* reset gates and everything else then hang on the far side of the probes, and cboost
+* The channel is wired here so that the loop can be broken at the core's OTA outputs. The reset
+* switches' far ends and everything else then hang on the far side of the probes, and cboost
 * follows test_out_en as in the channel.
 Xbias iref vcm nbias ncas pbias vdd 0 bias
-Xota sump sumn outp_ota outn_ota vcm_ota test_out_en nbias ncas pbias vdd 0 ota
-Xrstp sump outn ph phb dph dphb vdd 0 reset_switch
-Xrstn sumn outp ph phb dph dphb vdd 0 reset_switch
+Xcore sump sumn outp_ota outn_ota outn outp vcm_ota ph phb dph dphb test_out_en nbias ncas pbias vdd 0
++ core
 Xdrv reset ph phb dph dphb vdd 0 switch_driver
 Xhp xinp xinn sump sumn outp outn 0 hp_network
 Xmux inp inn test_inp test_inn xinp xinn outp outn test_outp test_outn test test_out_en vdd 0
@@ -131,21 +129,6 @@ foreach state 1 2 3 4 5
     quit 1
   end
   set vocm$state = $&vocm
-  let headroom_min = 1
-  foreach device xm1p.msky130_fd_pr__nfet_01v8_lvt xm1n.msky130_fd_pr__nfet_01v8_lvt
-  + xmea.msky130_fd_pr__nfet_01v8_lvt xmeb.msky130_fd_pr__nfet_01v8_lvt
-  + xmt.msky130_fd_pr__nfet_01v8 xm6p.msky130_fd_pr__nfet_01v8 xm6n.msky130_fd_pr__nfet_01v8
-  + xm7p.msky130_fd_pr__nfet_01v8 xm7n.msky130_fd_pr__nfet_01v8 xmet.msky130_fd_pr__nfet_01v8
-  + xm3p.msky130_fd_pr__pfet_01v8_lvt xm3n.msky130_fd_pr__pfet_01v8_lvt
-  + xm4p.msky130_fd_pr__pfet_01v8_lvt xm4n.msky130_fd_pr__pfet_01v8_lvt
-  + xm5p.msky130_fd_pr__pfet_01v8_lvt xm5n.msky130_fd_pr__pfet_01v8_lvt
-  + xmda.msky130_fd_pr__pfet_01v8_lvt xmdb.msky130_fd_pr__pfet_01v8_lvt
-    let margin = @m.xota.{$device}[vds] - @m.xota.{$device}[vdsat]
-    if margin lt headroom_min
-      let headroom_min = margin
-    end
-  end
-  set headroom$state = $&headroom_min
   let meter_current = -i(vmeter_out)
   let rpath = 1e-3 / meter_current
   let rgate = (v(xmeter.inner) - v(meter_sum)) / meter_current
@@ -195,12 +178,8 @@ end
 
 * OPERATING POINT FIGURES
 let vocm_v = $vocm2
-let headroom_states = vector(2)
-let headroom_states[0] = $headroom1
-let headroom_states[1] = $headroom2
-let headroom_mv = 1000 * vecmin(headroom_states)
 let rreset_kohm = $rpath1 / 1e3
 let rgate_kohm = $rgate1 / 1e3
-print vocm_v headroom_mv rreset_kohm rgate_kohm
+print vocm_v rreset_kohm rgate_kohm
 .endc
 .end

@@ -22,6 +22,8 @@ Vtester_n tester_n 0 0.9
 Rtester_p tester_p test_inp 50
 Rtester_n tester_n test_inn 50
 
+.csparam half_vdd = {vdd / 2}
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -30,8 +32,8 @@ save v(outp) v(outn) v(test_outp) v(test_outn) v(reset) v(test_out_en)
 save @m.xdut.xmux.xnop.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xmux.xpop.msky130_fd_pr__pfet_01v8_lvt[gds]
 save @m.xdut.xmux.xntp.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xmux.xptp.msky130_fd_pr__pfet_01v8_lvt[gds]
 tran 2n 16u
-meas tran release2 when v(reset)=0.9 fall=2
-meas tran enable2 when v(test_out_en)=0.9 rise=2
+meas tran release2 when v(reset)=$&half_vdd fall=2
+meas tran enable2 when v(test_out_en)=$&half_vdd rise=2
 let enable_delay_ns = (enable2 - release2) * 1e9
 print enable_delay_ns
 

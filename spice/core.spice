@@ -1,17 +1,13 @@
-.subckt core sump sumn outp outn vcm reset boost nbias ncas pbias vdd vss
+.include ota.spice
+.include reset_switch.spice
+
+.subckt core sump sumn outp outn rstp rstn vcm ph phb dph dphb boost nbias ncas pbias vdd vss
 * AMPLIFIER
-Xota sump sumn outp outn vcm boost nbias ncas pbias vdd vss ota
+Xota sump sumn outp outn vcm boost nbias ncas pbias stage1p stage1n kick vdd vss ota
 
 * RESET PATHS
-* each summing node follows the opposite output, as the feedback capacitors do
-Xrstp sump outn ph phb dph dphb vdd vss reset_switch
-Xrstn sumn outp ph phb dph dphb vdd vss reset_switch
-Xdrv reset ph phb dph dphb vdd vss switch_driver
-
-* WIRE LOAD
-* estimated until the core is drawn
-Cw_ph ph vss 15f
-Cw_phb phb vss 15f
-Cw_dph dph vss 10f
-Cw_dphb dphb vss 10f
+* rstp and rstn are joined to the opposite outputs at the channel level, so that the stability
+* bench can break the loop between the OTA and everything that it drives
+Xrstp sump rstp ph phb dph dphb vdd vss reset_switch
+Xrstn sumn rstn ph phb dph dphb vdd vss reset_switch
 .ends

@@ -1,4 +1,5 @@
-.subckt ota inp inn outp outn vcm boost nbias ncas pbias vdd vss
+.subckt ota inp inn outp outn vcm boost nbias ncas pbias stage1p stage1n kick vdd vss
+* stage1p, stage1n and kick are pins only so that the benches can probe them in the drawn core
 * The m copies of a device share one mismatch draw, and mult = m scales it to their total gate area.
 * INPUT PAIR
 XM1P stage1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1.5 m=2 mult=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; 20 uA at gm/ID 17, 42 um2 a side for offset and flicker

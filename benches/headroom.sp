@@ -1,0 +1,67 @@
+rishold OTA headroom and reset gate resistance, schematic only
+.include ../spice/rishold.spice
+.include channel.spice
+
+* SUPPLY AND REFERENCE CURRENT
+Vdd vdd 0 {vdd}
+Vref_supply vref 0 {vdd}
+Iref vref iref 10u
+
+* SEQUENCER STATE
+* reset first, then released; the levels are set in the control section
+Vreset_a reset_a 0 {vdd}
+Vtest_a test_a 0 0
+Vtest_out_en_a test_out_en_a 0 0
+
+* MIXER OUTPUT
+Vinp inp_source 0 0.9
+Vinn inn_source 0 0.9
+
+* This deck reads device quantities inside the core, which only its schematic has, so it runs
+* with signoff sim --schematic (make headroom) and no row holds it.
+.control
+set num_threads=1
+let supply = @vdd[dc]
+set ota_devices = ( xm1p.msky130_fd_pr__nfet_01v8_lvt xm1n.msky130_fd_pr__nfet_01v8_lvt
++ xmea.msky130_fd_pr__nfet_01v8_lvt xmeb.msky130_fd_pr__nfet_01v8_lvt
++ xmt.msky130_fd_pr__nfet_01v8 xm6p.msky130_fd_pr__nfet_01v8 xm6n.msky130_fd_pr__nfet_01v8
++ xm7p.msky130_fd_pr__nfet_01v8 xm7n.msky130_fd_pr__nfet_01v8 xmet.msky130_fd_pr__nfet_01v8
++ xm3p.msky130_fd_pr__pfet_01v8_lvt xm3n.msky130_fd_pr__pfet_01v8_lvt
++ xm4p.msky130_fd_pr__pfet_01v8_lvt xm4n.msky130_fd_pr__pfet_01v8_lvt
++ xm5p.msky130_fd_pr__pfet_01v8_lvt xm5n.msky130_fd_pr__pfet_01v8_lvt
++ xmda.msky130_fd_pr__pfet_01v8_lvt xmdb.msky130_fd_pr__pfet_01v8_lvt )
+
+* IN RESET
+op
+let headroom_reset_mv = 1e3
+foreach device $ota_devices
+  let margin = 1e3 * (@m.xdut.xcore.xota.{$device}[vds] - @m.xdut.xcore.xota.{$device}[vdsat])
+  if margin lt headroom_reset_mv
+    let headroom_reset_mv = margin
+  end
+end
+let gate_conductance = @m.xdut.xcore.xrstp.xn.msky130_fd_pr__nfet_01v8_lvt[gds]
++ + @m.xdut.xcore.xrstp.xp.msky130_fd_pr__pfet_01v8_lvt[gds]
+let reset_gate_kohm = 1e-3 / gate_conductance
+let kick_reset_v = v(xdut.xcore.kick)
+set headroom_reset = $&headroom_reset_mv
+set reset_gate = $&reset_gate_kohm
+set kick_reset = $&kick_reset_v
+
+* RELEASED
+alter vreset_a dc = 0
+op
+let headroom_settled_mv = 1e3
+foreach device $ota_devices
+  let margin = 1e3 * (@m.xdut.xcore.xota.{$device}[vds] - @m.xdut.xcore.xota.{$device}[vdsat])
+  if margin lt headroom_settled_mv
+    let headroom_settled_mv = margin
+  end
+end
+let kick_settled_v = v(xdut.xcore.kick)
+let headroom_reset_mv = $headroom_reset
+let reset_gate_kohm = $reset_gate
+let kick_reset_v = $kick_reset
+print headroom_reset_mv headroom_settled_mv reset_gate_kohm kick_reset_v kick_settled_v
+.endc
+.end
