@@ -1,6 +1,7 @@
 rishold settled pass band
 .include ../spice/rishold.spice
 .include channel.spice
+.include rf_temperature.spice
 
 * SUPPLY AND REFERENCE CURRENT
 Vdd vdd 0 {vdd}

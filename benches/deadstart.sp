@@ -1,6 +1,7 @@
 rishold start-up from the dead state at full supply
 .include ../spice/rishold.spice
 .include channel.spice
+.include rf_temperature.spice
 .include sequence.spice
 .param t_cw = 30u
 .param test_mode = 0

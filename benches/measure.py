@@ -89,6 +89,21 @@ def dc_error_mv(time, outputs, pads, start, stop):
     return max(errors) * 1e3
 
 
+def dc_error_at_level_mv(time, outputs, pads, windows, level):
+    """Worst over the windows of the error on the side whose output lies nearest the level."""
+    if len(outputs) != len(pads) or not outputs:
+        raise MeasureError("dc error: need one pad for each output")
+    if not windows:
+        raise MeasureError("dc error: no window")
+    worst = 0.0
+    for start, stop in windows:
+        means = [window_mean(time, out, start, stop) for out in outputs]
+        side = int(np.argmin([abs(mean - level) for mean in means]))
+        error = abs(window_mean(time, np.asarray(outputs[side]) - np.asarray(pads[side]), start, stop))
+        worst = max(worst, error)
+    return worst * 1e3
+
+
 def cm_error_mv(time, outp, outn, reference, start, stop):
     """Magnitude of the output common mode less its reference, averaged over the window."""
     common = (np.asarray(outp) + np.asarray(outn)) / 2 - np.asarray(reference)
@@ -207,13 +222,21 @@ def offset(folder):
     print(f"vout_os_mv = {output_offset_mv(table['time'], table['vdiff'], table['time'][-1]):.6g}")
 
 
+TESTMODE_COMMON = (27e-6, 28e-6)                  # both outputs at vdd/2
+TESTMODE_LEVEL = ((29e-6, 30e-6), (31e-6, 32e-6))  # one output, then the other, at 0.9 V
+
+
 def testmode(folder):
     names = ["time", "outp", "outn", "test_outp", "test_outn"]
     table = read_table(folder / "testmode.data", names)
-    stop = table["time"][-1]
-    error = dc_error_mv(table["time"], [table["outp"], table["outn"]],
-                        [table["test_outp"], table["test_outn"]], stop - 1e-6, stop)
+    outputs, pads = [table["outp"], table["outn"]], [table["test_outp"], table["test_outn"]]
+    error = dc_error_mv(table["time"], outputs, pads, *TESTMODE_COMMON)
     print(f"dc_error_mv = {error:.6g}")
+    level_error = dc_error_at_level_mv(table["time"], outputs, pads, TESTMODE_LEVEL, 0.9)
+    print(f"dc_error_09v_mv = {level_error:.6g}")
+    for (start, stop), name in zip(TESTMODE_LEVEL, ("first", "second")):
+        nearest = min(abs(window_mean(table["time"], out, start, stop) - 0.9) for out in outputs)
+        print(f"level_{name}_off_mv = {nearest * 1e3:.4g}")
 
 
 def final_cm_error_mv(table):
@@ -280,7 +303,7 @@ def stability(folder):
 
 def hd3(folder):
     table = read_table(folder / "hd3.data", ["time", "vdiff"])
-    # the last three periods, from 16 us, a period after the tone starts
+    # the last three periods, from 28 us, a period after the tone starts
     periods = 3
     start = table["time"][-1] - periods / 100e3
     print(f"hd3_dbc = {harmonic_dbc(table['time'], table['vdiff'], 100e3, start, periods):.4g}")

@@ -1,9 +1,10 @@
 rishold output offset after reset
 .include ../spice/rishold.spice
 .include channel.spice
+.include rf_temperature.spice
 .include sequence.spice
 .include start.spice
-.param t_cw = 6u
+.param t_cw = 30u
 .param test_mode = 0
 .param reset_cycles = 63
 
@@ -24,7 +25,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(reset)
-tran 2n 6u
+tran 2n 18u
 meas tran release1 when v(reset)=$&half_vdd fall=1
 let release1_us = release1 * 1e6
 print release1_us

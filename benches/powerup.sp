@@ -1,6 +1,7 @@
 rishold power-up from 0 V, then idle
 .include ../spice/rishold.spice
 .include channel.spice
+.include rf_temperature.spice
 .include sequence.spice
 .param t_cw = 30u
 .param test_mode = 0
@@ -30,7 +31,7 @@ print release1_us
 
 * START-UP DEVICE
 * kick must be back near 0 V once the channel is released
-meas tran kick_idle_v max v(xdut.xcore.kick) from=12u to=22u
+meas tran kick_idle_v max v(xdut.xcore.kick) from=17u to=22u
 print kick_idle_v
 let vocm = (v(outp) + v(outn)) / 2
 meas tran vocm_v find vocm at=22u

@@ -14,8 +14,8 @@ Rclk clk_source clk 50
 Vrst rst_source 0 pwl(0 0 500n 0 501n {vdd})
 Rrst rst_source rst_n 50
 Vcw cw_source 0 pwl(0 0 2.03u 0 2.031u {vdd} 2.23u {vdd} 2.231u 0
-+ 12.11u 0 12.111u {vdd} 12.31u {vdd} 12.311u 0
-+ 14.07u 0 14.071u {vdd} 14.27u {vdd} 14.271u 0)
++ 20.11u 0 20.111u {vdd} 20.31u {vdd} 20.311u 0
++ 22.07u 0 22.071u {vdd} 22.27u {vdd} 22.271u 0)
 Rcw cw_source cw_on 50
 Vtest test_source 0 pwl(0 0 1u 0 1.001u {vdd})
 Rtest_pin test_source test_pin 50
@@ -46,24 +46,26 @@ Rtest_dac test_dac test_a 100
 Rtest_out_en_dac test_out_en_dac test_out_en_a 100
 Xbuffers reset_a test_a test_out_en_a reset test test_out_en vdd 0 seq_buffers
 
+.csparam half_vdd = {vdd / 2}
+
 .control
 set num_threads=1
 save v(reset) v(test_out_en) v(test)
-tran 0.5n 20u
-meas tran release1 when v(reset)=0.9 fall=1
-meas tran enable1 when v(test_out_en)=0.9 rise=1
-meas tran assert2 when v(reset)=0.9 rise=2
-meas tran disable2 when v(test_out_en)=0.9 fall=1
-meas tran release2 when v(reset)=0.9 fall=2
-meas tran enable2 when v(test_out_en)=0.9 rise=2
-let release1_us = release1*1e6
-let enable1_us = enable1*1e6
-let enable_delay_ns = (enable1 - release1)*1e9
-let release1_latency_ns = (release1 - 2.03e-6)*1e9
-let assert2_latency_ns = (assert2 - 12.11e-6)*1e9
-let disable2_skew_ns = (disable2 - assert2)*1e9
-let release2_latency_ns = (release2 - 14.07e-6)*1e9
-print release1_us enable1_us enable_delay_ns release1_latency_ns
+tran 0.5n 30u
+meas tran release1 when v(reset)=$&half_vdd fall=1
+meas tran enable1 when v(test_out_en)=$&half_vdd rise=1
+meas tran assert2 when v(reset)=$&half_vdd rise=2
+meas tran disable2 when v(test_out_en)=$&half_vdd fall=1
+meas tran release2 when v(reset)=$&half_vdd fall=2
+meas tran enable2 when v(test_out_en)=$&half_vdd rise=2
+let release1_us = release1 * 1e6
+let enable1_us = enable1 * 1e6
+let enable_delay_ns = (enable1 - release1) * 1e9
+let powerup_reset_us = (release1 - 0.5e-6) * 1e6
+let assert2_latency_ns = (assert2 - 20.11e-6) * 1e9
+let disable2_skew_ns = (disable2 - assert2) * 1e9
+let release2_latency_ns = (release2 - 22.07e-6) * 1e9
+print release1_us enable1_us enable_delay_ns powerup_reset_us
 print assert2_latency_ns disable2_skew_ns release2_latency_ns
 .endc
 .end

@@ -1,9 +1,10 @@
 rishold residual of a 300 mV step
 .include ../spice/rishold.spice
 .include channel.spice
+.include rf_temperature.spice
 .include sequence.spice
 .include start.spice
-.param t_cw = 6u
+.param t_cw = 18u
 .param test_mode = 0
 .param reset_cycles = 63
 
@@ -25,7 +26,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(reset) v(xdut.xcore.kick)
-tran 2n 21u
+tran 2n 33u
 
 * RELEASE TIMES
 meas tran release1 when v(reset)=$&half_vdd fall=1
@@ -33,17 +34,19 @@ meas tran release2 when v(reset)=$&half_vdd fall=2
 let release2_us = release2 * 1e6
 print release2_us
 let vocm = (v(outp) + v(outn)) / 2
-meas tran vocm_v find vocm at=20.9u
+meas tran vocm_v find vocm at=32.9u
 
 * START-UP DEVICE
-* kick must stay near 0 V once the power-up reset is over
-meas tran kick_max_v max v(xdut.xcore.kick) from=4u to=21u
-print kick_max_v
+* Once the power-up reset is over, kick must stay near 0 V. The step rails the outputs and drags
+* their common mode down until the reset path closes, so kick_max_v includes that transient.
+meas tran kick_max_v max v(xdut.xcore.kick) from=17u to=33u
+meas tran kick_settled_v max v(xdut.xcore.kick) from=23u to=33u
+print kick_max_v kick_settled_v
 
 * OUTPUT
 let vdiff = v(outp) - v(outn)
 wrdata step.data vdiff
-meas tran vout_reset find vdiff at=9.9u
+meas tran vout_reset find vdiff at=21.9u
 meas tran vout_release find vdiff when v(reset)=$&half_vdd fall=2
 let vout_reset_mv = vout_reset * 1e3
 print vout_reset_mv

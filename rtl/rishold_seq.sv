@@ -15,6 +15,9 @@ module rishold_seq (
   logic [1:0] strobe_sync;
   logic       strobe_last;
   logic       strobe_rise;
+  logic [7:0] powerup_count;
+  logic       powerup_done;
+  logic       waiting;
   logic       counting;
   logic [6:0] remaining;
   logic       reset_next;
@@ -32,13 +35,29 @@ module rishold_seq (
 
   assign strobe_rise = strobe_sync[1] && !strobe_last;
 
+  // POWER-UP RESET
+  // Reset is held for 256 periods (16 us) after rst_n whatever the strobe does.
+  // From a dead start the summing nodes' common mode charges through the reset
+  // path with a time constant near 3 us, and a shorter first reset leaves the
+  // input pair starved.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      powerup_count <= 8'd0;
+      powerup_done  <= 1'b0;
+    end else if (!powerup_done) begin
+      powerup_count <= powerup_count + 8'd1;
+      powerup_done  <= powerup_count == 8'd255;
+    end
+  end
+
   // RESET COUNT
-  // Hold reset while idle, so that after rst_n the channel stays in unity
-  // feedback until the first strobe has been counted out.
-  assign reset_next = strobe_rise || (counting && remaining != 7'd0) || (reset && !counting);
+  // After rst_n the channel also stays in unity feedback until the first
+  // strobe has been counted out (waiting).
+  assign reset_next = !powerup_done || waiting || strobe_rise || (counting && remaining != 7'd0);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      waiting   <= 1'b1;
       counting  <= 1'b0;
       remaining <= 7'd0;
       reset     <= 1'b1;
@@ -47,9 +66,10 @@ module rishold_seq (
         counting  <= 1'b1;
         remaining <= reset_cycles;
       end else if (counting) begin
-        if (remaining == 7'd0)
+        if (remaining == 7'd0) begin
           counting <= 1'b0;
-        else
+          waiting  <= 1'b0;
+        end else
           remaining <= remaining - 7'd1;
       end
       reset <= reset_next;

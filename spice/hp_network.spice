@@ -32,7 +32,8 @@ XCFN sumn outp sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 * FEEDBACK RESISTORS
 * Twelve 120 um segments of 0.35 um make 10.62 Mohm at tt. The model narrows the body to
 * 0.271 um (weff 0.294 um less the crowding term), so 4110 drawn squares act as 5310.
-* ngspice drops this resistor's temperature coefficient, which would lower Rf by about 14% at 85 C.
+* ngspice drops this resistor's temperature coefficients, so every bench sets them again on the
+* segments' bodies (benches/rf_temperature.spice).
 XRFP0 sump rfp1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120  ; 885 kohm, 2000 ohm/sq body
 XRFP1 rfp1 rfp2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
 XRFP2 rfp2 rfp3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120

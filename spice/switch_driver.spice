@@ -1,15 +1,12 @@
 .subckt switch_driver reset ph phb dph dphb vdd vss
 * SPLIT
 * n1 is reset inverted and n2 is reset passed through an always-on gate, so both phases leave
-* this stage with one delay. The weak cross-coupled pair pulls their crossings together.
+* this stage with one delay. No keeper joins them, because a latch here fought the kit buffer
+* and held its wrong state at sf and 1.62 V.
 XN1 n1 reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; 450 uA/um at 1.8 V
 XP1 n1 reset vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; 150 uA/um, wide so n1 rises with n2 falling
 XNT reset vdd n2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; delay matched to XN1/XP1
 XPT reset vss n2 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  ; twice XNT, as the inverters
-XNK1 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; min width, keeper
-XPK1 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; keeper, weaker than XP1
-XNK2 n1 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; as XNK1
-XPK2 n1 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as XPK1
 
 * MAIN PHASES
 * Each output stage is scaled to its load, two gates of 4 um (ph) or 6 um (phb) at L 0.35.

@@ -23,11 +23,12 @@ XNTN xinn testbuf test_inn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 nf=6 ad=4
 XPTN xinn testb test_inn vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  ; as XPIP
 
 * OUTPUT GATES
-* At 0.81 V on a 1.62 V supply the NMOS is the stronger half, so it takes most of the width.
+* At 0.81 V on a 1.62 V supply the NMOS is the stronger half. An output driven to 0.9 V leaves
+* it near off at ss_cold, so the PMOS is sized to carry that level alone.
 XNOP outp en test_outp vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38  ; 18 kohm um at 0.81 V, ss_cold
-XPOP outp enb test_outp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  ; gate 110 ohm at 0.81 V, ss_cold
+XPOP outp enb test_outp vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5  ; carries 0.9 V at ss_cold, where the NMOS is near off
 XNON outn en test_outn vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38  ; as XNOP
-XPON outn enb test_outn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  ; as XPOP
+XPON outn enb test_outn vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5  ; as XPOP
 
 * WIRE LOAD
 * estimated until the block is drawn

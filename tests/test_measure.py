@@ -58,6 +58,31 @@ def test_dc_error_of_pad_above_output_is_positive():
     assert m.dc_error_mv(TIME, [out, out], [out + 2e-3, out], 18e-6, 20e-6) == pytest.approx(2.0)
 
 
+def test_dc_error_at_level_takes_the_side_at_the_level():
+    high, low = np.full_like(TIME, 0.9), np.full_like(TIME, 0.72)
+    windows = [(18e-6, 20e-6)]
+    assert m.dc_error_at_level_mv(TIME, [high, low], [high - 0.3e-3, low - 5e-3], windows, 0.9) == pytest.approx(0.3)
+    assert m.dc_error_at_level_mv(TIME, [low, high], [low - 5e-3, high - 0.3e-3], windows, 0.9) == pytest.approx(0.3)
+
+
+def test_dc_error_at_level_takes_the_worse_window_in_either_order():
+    outp = np.where(TIME < 10e-6, 0.9, 0.72)
+    outn = np.where(TIME < 10e-6, 0.72, 0.9)
+    padp = outp + np.where(TIME < 10e-6, 0.2e-3, 0.0)
+    padn = outn - np.where(TIME < 10e-6, 0.0, 0.4e-3)
+    windows = [(5e-6, 8e-6), (15e-6, 18e-6)]
+    assert m.dc_error_at_level_mv(TIME, [outp, outn], [padp, padn], windows, 0.9) == pytest.approx(0.4)
+    assert m.dc_error_at_level_mv(TIME, [outp, outn], [padp, padn], windows[::-1], 0.9) == pytest.approx(0.4)
+
+
+def test_dc_error_at_level_needs_a_window_inside_the_run():
+    out = np.full_like(TIME, 0.9)
+    with pytest.raises(m.MeasureError):
+        m.dc_error_at_level_mv(TIME, [out, out], [out, out], [], 0.9)
+    with pytest.raises(m.MeasureError):
+        m.dc_error_at_level_mv(TIME, [out, out], [out, out], [(19e-6, 22e-6)], 0.9)
+
+
 # POWER-UP
 
 def test_latched_output_gives_large_cm_error():
