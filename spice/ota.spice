@@ -36,14 +36,22 @@ XMBPP zerop boostb boostp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=
 XMBNP zerop boost boostp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; NMOS half of the cboost gate
 XMBPN zeron boostb boostn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; as XMBPP
 XMBNN zeron boost boostn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; as XMBNP
-XCBP1 boostp outp sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6  ; 3.0 pF, four units make 12 pF
-XCBP2 boostp outp sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6  ; as XCBP1
-XCBP3 boostp outp sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6  ; as XCBP1
-XCBP4 boostp outp sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6  ; as XCBP1
-XCBN1 boostn outn sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6  ; as XCBP1
-XCBN2 boostn outn sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6  ; as XCBP1
-XCBN3 boostn outn sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6  ; as XCBP1
-XCBN4 boostn outn sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6  ; as XCBP1
+XCBP1 boostp outp sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29  ; 1.49 pF, eight units make 12 pF, half of a 38.6 um square to keep within the generator's 30 um
+XCBP2 boostp outp sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29  ; as XCBP1
+XCBP3 boostp outp sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29  ; as XCBP1
+XCBP4 boostp outp sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29  ; as XCBP1
+XCBP5 boostp outp sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29  ; as XCBP1
+XCBP6 boostp outp sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29  ; as XCBP1
+XCBP7 boostp outp sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29  ; as XCBP1
+XCBP8 boostp outp sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29  ; as XCBP1
+XCBN1 boostn outn sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29  ; as XCBP1
+XCBN2 boostn outn sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29  ; as XCBP1
+XCBN3 boostn outn sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29  ; as XCBP1
+XCBN4 boostn outn sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29  ; as XCBP1
+XCBN5 boostn outn sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29  ; as XCBP1
+XCBN6 boostn outn sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29  ; as XCBP1
+XCBN7 boostn outn sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29  ; as XCBP1
+XCBN8 boostn outn sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29  ; as XCBP1
 
 * COMMON-MODE FEEDBACK
 * The pair's half transconductance times the 0.4 mirror gives 35 uS of CM transconductance.
@@ -67,17 +75,4 @@ XMKP kick cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.783 as=0.783 
 XMKN kick nbias vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=2 ad=0.783 as=0.783 pd=5.98 ps=5.98  ; 2.8 uA in saturation
 XMSP stage1p kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; off with kick at 0.1 V, L 2 limits the kick
 XMSN stage1n kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as XMSP
-
-* WIRE LOAD
-* estimated until the block is drawn: outputs across the Miller, cboost and sense caps, first-stage
-* outputs from the pair to the second stage, and the cboost switch to its array
-Cw_outp outp vss 50f
-Cw_outn outn vss 50f
-Cw_stage1p stage1p vss 20f
-Cw_stage1n stage1n vss 20f
-Cw_zerop zerop vss 10f
-Cw_zeron zeron vss 10f
-Cw_boostp boostp vss 15f
-Cw_boostn boostn vss 15f
-Cw_cmfb cmfb vss 10f
 .ends

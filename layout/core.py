@@ -1,0 +1,557 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+DEVICES = BUILD / "layout" / "devices"
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+RPM = (86, 20)
+POLY_RESISTOR = (66, 13)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+# WIRING RULES
+TRACK = 0.32
+TRACK_PITCH = 0.66
+COLUMN = 0.4
+COLUMN_PITCH = 1.0
+STUB = 0.23
+CLEARANCE = 0.7
+DEVICE_GAP = 1.0
+SEGMENT_PITCH = 2.0
+
+# DEVICE KINDS
+# name: (kit device, w per finger, l, fingers)
+MOS = {
+    "sink": ("nfet_01v8", 4.5, 2, 2),
+    "pair": ("nfet_01v8_lvt", 7, 1.5, 2),
+    "cmfb": ("nfet_01v8_lvt", 7, 1.5, 1),
+    "cascode": ("nfet_01v8", 4.4, 0.5, 2),
+    "kick_sink": ("nfet_01v8", 2.7, 2, 1),
+    "starter": ("nfet_01v8", 1, 2, 1),
+    "inverter_n": ("nfet_01v8", 0.5, 0.15, 1),
+    "boost_n": ("nfet_01v8_lvt", 4, 0.15, 1),
+    "switch_n": ("nfet_01v8_lvt", 2, 0.35, 1),
+    "load": ("pfet_01v8_lvt", 3.2, 2, 2),
+    "mirror": ("pfet_01v8_lvt", 2.7, 1, 1),
+    "output": ("pfet_01v8_lvt", 7, 1, 4),
+    "inverter_p": ("pfet_01v8", 1, 0.15, 1),
+    "boost_p": ("pfet_01v8_lvt", 5, 0.35, 2),
+    "switch_p": ("pfet_01v8_lvt", 3, 0.35, 1),
+}
+# name: (generator, w, l)
+RESISTORS = {
+    "reset": ("res_high_po_0p69", 0.69, 41.35),
+    "sense": ("res_high_po_0p35", 0.35, 37.5),
+}
+ZERO_WIDTH, ZERO_LENGTH = 1.0, 5.4
+MILLER, BOOST_UNIT, SENSE_CAP = 29.85, 27.29, 7.0
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
+
+
+def centred(cell, layer, x, y, width, height):
+    rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+# DEVICE GENERATION
+def generate():
+    """Draw every device kind with the kit's Magic procedures, once per change of this script."""
+    DEVICES.mkdir(parents=True, exist_ok=True)
+    lines = ["proc make {name kind params} {", "    load $name",
+             "    set p [sky130::sky130_fd_pr__${kind}_defaults]",
+             "    foreach {key value} $params { dict set p $key $value }",
+             "    set p [sky130::sky130_fd_pr__${kind}_check $p]",
+             "    sky130::sky130_fd_pr__${kind}_draw $p", "    save $name", "    gds write $name.gds", "}"]
+    for name, (device, width, length, fingers) in MOS.items():
+        lines.append(f"make {name} {device} {{w {width} l {length} nf {fingers} guard 0 topc 0 botc 1}}")
+    for name, (generator, width, length) in RESISTORS.items():
+        lines.append(f"make res_{name} {generator} {{w {width} l {length} guard 0}}")
+    lines.append("quit -noprompt")
+    script = "\n".join(lines) + "\n"
+    stamp = DEVICES / "make.tcl"
+    if stamp.exists() and stamp.read_text() == script and all((DEVICES / f"{name}.gds").exists() for name in MOS):
+        return
+    stamp.write_text(script)
+    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "make.tcl"], cwd=DEVICES,
+                            capture_output=True, text=True)
+    missing = [name for name in [*MOS, *(f"res_{name}" for name in RESISTORS)] if not (DEVICES / f"{name}.gds").exists()]
+    if result.returncode or missing:
+        sys.exit(f"Magic did not draw {missing or 'the devices'}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+
+
+def boxes(cell, layer):
+    return [p.bounding_box() for p in cell.get_polygons(layer=layer[0], datatype=layer[1])]
+
+
+class Kind:
+    """A generated device read back: its diffusion, source/drain strips and gate pads, in its own frame."""
+
+    def __init__(self, name, library):
+        self.cell = next(cell for cell in library.top_level() if cell.name == name)
+        self.pmos = MOS.get(name, ("",))[0].startswith("pfet")
+        diff = boxes(self.cell, DIFF)
+        if diff:
+            (self.x0, self.y0), (self.x1, self.y1) = diff[0]
+            metal = boxes(self.cell, MET1)
+            self.strips = sorted((b[0][0] + b[1][0]) / 2 for b in metal if b[0][1] >= self.y0 - 0.05)
+            self.strip_top = max(b[1][1] for b in metal if b[0][1] >= self.y0 - 0.05)
+            pads = [b for b in metal if b[1][1] < self.y0]
+            self.gate = (min(b[0][0] for b in pads), min(b[0][1] for b in pads), max(b[1][0] for b in pads), max(b[1][1] for b in pads))
+            self.bottom = min(b[0][1] for b in boxes(self.cell, POLY))
+            self.top = max(b[1][1] for layer in (POLY, NSDM, PSDM, DIFF) for b in boxes(self.cell, layer))
+        else:
+            (self.x0, self.y0), (self.x1, self.y1) = boxes(self.cell, POLY)[0]
+            metal = sorted(boxes(self.cell, MET1), key=lambda b: b[0][1])
+            self.ends = metal[0], metal[-1]
+            self.bottom = min(b[0][1] for layer in (RPM, PSDM) for b in boxes(self.cell, layer))
+            self.top = max(b[1][1] for layer in (RPM, PSDM) for b in boxes(self.cell, layer))
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+
+# PRIMITIVES
+def via1(cell, x, y):
+    centred(cell, MET1, x, y, 0.32, 0.32)
+    centred(cell, VIA1, x, y, 0.15, 0.15)
+    centred(cell, MET2, x, y, 0.32, 0.32)
+
+
+def via2(cell, x, y):
+    centred(cell, MET2, x, y, 0.4, 0.4)
+    centred(cell, VIA2, x, y, 0.2, 0.2)
+    centred(cell, MET3, x, y, 0.4, 0.4)
+
+
+def via3(cell, x, y):
+    centred(cell, MET3, x, y, 0.4, 0.4)
+    centred(cell, VIA3, x, y, 0.2, 0.2)
+    centred(cell, MET4, x, y, 0.4, 0.4)
+
+
+def tap_strip(cell, x0, y0, x1, y1, well_tap):
+    rect(cell, TAP, x0, y0, x1, y1)
+    rect(cell, NSDM if well_tap else PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    rect(cell, LI, x0, y0, x1, y1)
+    horizontal = x1 - x0 > y1 - y0
+    length = (x1 - x0) if horizontal else (y1 - y0)
+    count = int((length - 0.41) // 0.5) + 1
+    start = grid((length - (count - 1) * 0.5) / 2)
+    for n in range(count):
+        along = start + n * 0.5
+        x, y = (x0 + along, (y0 + y1) / 2) if horizontal else ((x0 + x1) / 2, y0 + along)
+        centred(cell, LICON, x, y, 0.17, 0.17)
+
+
+RING = 0.41
+
+
+def tap_contact(cell, x, y):
+    centred(cell, MCON, x, y, 0.17, 0.17)
+    centred(cell, MET1, x, y, 0.41, 0.41)
+
+
+def mim(cell, x0, y0, side):
+    """One MIM unit: its top plate in met4 over via3, the bottom plate is the caller's met3."""
+    rect(cell, CAPM, x0, y0, x0 + side, y0 + side)
+    rect(cell, MET4, x0 + 0.195, y0 + 0.195, x0 + side - 0.195, y0 + side - 0.195)
+    count = int((side - 1.0) // 0.4) + 1
+    start = grid((side - (count - 1) * 0.4) / 2)
+    for i in range(count):
+        for j in range(count):
+            centred(cell, VIA3, x0 + start + i * 0.4, y0 + start + j * 0.4, 0.2, 0.2)
+
+
+def zero_resistor(cell, x, y):
+    """res_high_po of w 1, which no kit procedure draws; the layers follow the 0.69 um generator's."""
+    half, end = ZERO_WIDTH / 2, 2.08
+    top = y + ZERO_LENGTH + 2 * end
+    rect(cell, POLY, x - half, y, x + half, top)
+    rect(cell, POLY_RESISTOR, x - half, y + end, x + half, top - end)
+    rect(cell, NPC, x - half - 0.095, y - 0.095, x + half + 0.095, top + 0.095)
+    rect(cell, PSDM, x - half - 0.11, y - 0.11, x + half + 0.11, top + 0.11)
+    rect(cell, RPM, x - half - 0.29, y - 0.2, x + half + 0.29, top + 0.2)
+    pads = []
+    for body_edge, sign in ((y + end, -1), (top - end, 1)):
+        far = body_edge + sign * end
+        rect(cell, LICON, x - 0.095, body_edge + sign * 0.0, x + 0.095, body_edge + sign * 2.0)
+        rect(cell, LI, x - half, body_edge - sign * 0.08, x + half, far)
+        for n in range(6):
+            for dx in (-0.18, 0.18):
+                centred(cell, MCON, x + dx, body_edge + sign * (0.095 + n * 0.36), 0.17, 0.17)
+        pads.append((x - 0.45, min(body_edge - sign * 0.055, far - sign * 0.03), x + 0.45, max(body_edge - sign * 0.055, far - sign * 0.03)))
+        rect(cell, MET1, *pads[-1])
+    return pads
+
+
+# ROWS
+class Row:
+    """Devices side by side with their diffusion bottoms level. Gates and resistor bottoms are wired to the
+    channel below, sources, drains and resistor tops to the channel above."""
+
+    def __init__(self, name, entries, ring=None):
+        self.name, self.entries, self.ring = name, entries, ring
+        self.up, self.down = [], []  # (net, x, y above the row's base)
+        self.shapes = []  # (drawing function taking the base y)
+        self.low = self.high = 0.0
+        self.right = 0.0
+
+
+def place_mos(row, kinds, x, kind_name, nets, gate, top):
+    kind = kinds[kind_name]
+    dx, dy = x - kind.x0, -kind.y0
+    row.shapes.append(lambda y, k=kind, dx=dx, dy=dy: top.add(gdstk.Reference(k.cell, (dx, y + dy))))
+    for strip, net in zip(kind.strips, nets):
+        row.up.append((net, dx + strip, kind.strip_top + dy - 0.2))
+    g = kind.gate
+    row.shapes.append(lambda y, g=g, dx=dx, dy=dy: rect(top, MET1, dx + g[0], y + dy + g[1], dx + g[2], y + dy + g[3]))
+    row.down.append((gate, dx + (g[0] + g[2]) / 2, dy + g[3] - 0.05))
+    row.low = min(row.low, kind.bottom + dy, g[1] + dy)
+    row.high = max(row.high, kind.top + dy)
+    return x + kind.width
+
+
+def place_resistors(row, kinds, x, chains, top):
+    for chain in chains:
+        if chain[0] == "zero":
+            _, bottom_net, top_net = chain
+            cx = x + 0.8
+            row.shapes.append(lambda y, cx=cx: zero_resistor(top, cx, y))
+            row.down.append((bottom_net, cx, 0.5))
+            row.up.append((top_net, cx, ZERO_LENGTH + 2 * 2.08 - 0.5))
+            row.high = max(row.high, ZERO_LENGTH + 4.16 + 0.2)
+            row.low = min(row.low, -0.2)
+            x = cx + 0.8 + SEGMENT_PITCH
+            continue
+        name, count, first, last = chain
+        kind = kinds[f"res_{name}"]
+        dy = -kind.y0
+        bottom_pad, top_pad = kind.ends
+        centres = [x - kind.x0 + n * SEGMENT_PITCH for n in range(count)]
+        for n, cx in enumerate(centres):
+            row.shapes.append(lambda y, k=kind, cx=cx, dy=dy: top.add(gdstk.Reference(k.cell, (cx, y + dy))))
+            if n + 1 < count:
+                pad = top_pad if n % 2 == 0 else bottom_pad
+                row.shapes.append(lambda y, pad=pad, a=cx, b=centres[n + 1], dy=dy: rect(top, MET1, a + pad[0][0], y + dy + pad[0][1],
+                                                                                   b + pad[1][0], y + dy + pad[1][1]))
+        # one implant over the chain, since 0.84 um of rpm spacing would not fit between segments
+        rpm = boxes(kind.cell, RPM)[0]
+        row.shapes.append(lambda y, a=centres[0], b=centres[-1], rpm=rpm, dy=dy: rect(top, RPM, a + rpm[0][0], y + dy + rpm[0][1],
+                                                                                    b + rpm[1][0], y + dy + rpm[1][1]))
+        row.down.append((first, centres[0], bottom_pad[1][1] + dy - 0.3))
+        row.down.append((last, centres[-1], bottom_pad[1][1] + dy - 0.3))
+        row.low = min(row.low, kind.bottom + dy)
+        row.high = max(row.high, kind.top + dy)
+        x = centres[-1] + kind.x1 + SEGMENT_PITCH
+    return x
+
+
+LEFT_MARGIN = 2.5
+
+
+def place_row(row, kinds, top):
+    x = LEFT_MARGIN
+    if row.entries[0] == "resistors":
+        x = place_resistors(row, kinds, x, row.entries[1], top)
+    else:
+        for entry in row.entries:
+            if entry[0] == "gap":
+                x += entry[1]
+                continue
+            x = place_mos(row, kinds, x, *entry, top) + DEVICE_GAP
+    row.right = x + 1.5
+
+
+# CAPACITOR BLOCK
+PITCH = MILLER + 2.0
+FEED = 1.6  # met3 keeps 1.34 um from a MIM's capm and 1.2 um from its bottom plate, so vias drop below the block
+
+
+def cap_block(top, x0, y0):
+    """Miller, cboost and sense capacitors of both sides. Returns the (net, x) of each met3 stub down from y0."""
+    stubs = []
+    for side, mirror in (("p", False), ("n", True)):
+        def fx(x):
+            return 2 * x0 + 4 * PITCH - x if mirror else x
+
+        def box(layer, xa, ya, xb, yb):
+            rect(top, layer, fx(xa), ya, fx(xb), yb)
+
+        def unit(xa, ya, size):
+            mim(top, min(fx(xa), fx(xa + size)), ya, size)
+
+        out, zero, boost = f"out{side}", f"zero{side}", f"boost{side}"
+        # output sheet, the bottom plate of Miller and cboost units
+        box(MET3, x0 + 0.8, y0 + 0.8, x0 + PITCH - 0.8, y0 + PITCH + 0.8)
+        box(MET3, x0 + 0.8, y0 + PITCH + 0.8, x0 + 2 * PITCH - 0.8, y0 + 5 * PITCH - 0.8)
+        unit(x0 + 1.0, y0 + 1.0, MILLER)
+        inset = (PITCH - BOOST_UNIT) / 2
+        for column in range(2):
+            for level in range(1, 5):
+                unit(x0 + column * PITCH + inset, y0 + level * PITCH + inset, BOOST_UNIT)
+        # cboost top plates joined across the gaps
+        box(MET4, x0 + inset + 0.195, y0 + PITCH + inset + 0.195, x0 + 2 * PITCH - inset - 0.195, y0 + 5 * PITCH - inset - 0.195)
+        # sense capacitor: bottom plate on its own met3, top plate fed down in met4
+        sx, sy = x0 + PITCH + 3.0, y0 + 3.0
+        box(MET3, sx - 0.2, sy - 0.2, sx + SENSE_CAP + 0.2, sy + SENSE_CAP + 0.2)
+        unit(sx, sy, SENSE_CAP)
+        box(MET3, sx + 0.8, y0 - FEED, sx + 1.2, sy)
+        stubs.append(("sense", fx(sx + 1.0)))
+        box(MET4, sx + 1.0, sy + 1.0, sx + 10.0, sy + 2.0)
+        box(MET4, sx + 9.0, y0 - FEED - 0.2, sx + 10.0, sy + 2.0)
+        via3(top, fx(sx + 9.5), y0 - FEED)
+        stubs.append((out, fx(sx + 9.5)))
+        # cboost top plates fed down beside the sense capacitor
+        fx_boost = x0 + PITCH + 20.0
+        box(MET4, fx_boost, y0 - FEED - 0.2, fx_boost + 2.0, y0 + PITCH + inset + 1.0)
+        via3(top, fx(fx_boost + 1.0), y0 - FEED)
+        stubs.append((boost, fx(fx_boost + 1.0)))
+        # Miller top plate fed down past the output sheet
+        box(MET4, x0 + 5.5, y0 - FEED - 0.2, x0 + 6.5, y0 + 3.0)
+        via3(top, fx(x0 + 6.0), y0 - FEED)
+        stubs.append((zero, fx(x0 + 6.0)))
+        # output sheet stub
+        box(MET3, x0 + 1.8, y0 - FEED, x0 + 2.2, y0 + 1.5)
+        stubs.append((out, fx(x0 + 2.0)))
+    return stubs
+
+
+# ASSEMBLY
+def unit_of(kind, a, b, gate):
+    fingers = MOS[kind][3]
+    return (kind, [a if n % 2 == 0 else b for n in range(fingers + 1)], gate)
+
+
+def rows_of_core():
+    def sink(drain):
+        return unit_of("sink", "vss", drain, "nbias")
+
+    def pair(drain, gate):
+        return unit_of("pair", "tail", drain, gate)
+
+    def cm(drain, gate):
+        return unit_of("cmfb", "cmtail", drain, gate)
+
+    def load(drain):
+        return unit_of("load", "vdd", drain, "pbias")
+
+    def mirror(drain, gate):
+        return unit_of("mirror", "vdd", drain, gate)
+
+    def output(drain, gate):
+        return unit_of("output", "vdd", drain, gate)
+
+    switch_n = {side: unit_of("switch_n", f"inner{side}", f"sum{side}", "ph") for side in "pn"}
+    dummy_n = {side: unit_of("switch_n", f"sum{side}", f"sum{side}", "dph") for side in "pn"}
+    switch_p = {side: unit_of("switch_p", f"inner{side}", f"sum{side}", "phb") for side in "pn"}
+    dummy_p = {side: unit_of("switch_p", f"sum{side}", f"sum{side}", "dphb") for side in "pn"}
+    pair_dummy = unit_of("pair", "vss", "vss", "vss")
+    cm_dummy = unit_of("cmfb", "vss", "vss", "vss")
+    gap = ("gap", 3.0)
+    return [
+        Row("sinks_a", [sink("sinkp"), sink("sinkn"), sink("tail"), sink("sinkp"), sink("sinkn"), sink("tail"), sink("sinkp"),
+                        sink("sinkn")], ring="p"),
+        Row("sinks_b", [sink("sinkn"), sink("sinkp"), sink("tail"), sink("cmtail"), sink("cmtail"), sink("tail"), sink("sinkn"),
+                        sink("sinkp"), gap, unit_of("cascode", "sinkp", "outp", "ncas"), unit_of("cascode", "sinkn", "outn", "ncas"),
+                        gap, unit_of("kick_sink", "vss", "kick", "nbias"), unit_of("starter", "vss", "stage1p", "kick"),
+                        unit_of("starter", "vss", "stage1n", "kick")], ring="p"),
+        # input pair and CMFB pair, each common-centroid over two rows inside one ring
+        Row("pair_a", [pair_dummy, pair("stage1p", "sump"), pair("stage1n", "sumn"), pair_dummy, gap,
+                       cm_dummy, cm("cmfb", "sense"), cm("cmref", "vcm"), cm_dummy], ring="p_low"),
+        Row("pair_b", [pair_dummy, pair("stage1n", "sumn"), pair("stage1p", "sump"), pair_dummy, gap,
+                       cm_dummy, cm("cmref", "vcm"), cm("cmfb", "sense"), cm_dummy], ring="p_high"),
+        # reset gates of both sides interleaved, their dummies at the ends
+        Row("switches_n", [dummy_n["p"], switch_n["p"], switch_n["n"], switch_n["n"], switch_n["p"], dummy_n["n"], gap,
+                           unit_of("boost_n", "zerop", "boostp", "boost"), unit_of("boost_n", "boostn", "zeron", "boost"),
+                           unit_of("inverter_n", "vss", "boostb", "boost")], ring="p"),
+        Row("resistors", ["resistors", [("zero", "stage1p", "zerop"), ("reset", 2, "rstp", "innerp"), ("sense", 8, "outp", "sense"),
+                                        ("sense", 8, "outn", "sense"), ("reset", 2, "rstn", "innern"), ("zero", "stage1n", "zeron")]]),
+        Row("switches_p", [dummy_p["p"], switch_p["p"], switch_p["n"], switch_p["n"], switch_p["p"], dummy_p["n"], gap,
+                           unit_of("boost_p", "zerop", "boostp", "boostb"), unit_of("boost_p", "zeron", "boostn", "boostb"),
+                           unit_of("inverter_p", "vdd", "boostb", "boost")], ring="n"),
+        Row("loads_a", [load("stage1p"), load("stage1n"), load("stage1p"), load("stage1n"), gap,
+                        mirror("cmfb", "cmfb"), mirror("cmref", "cmref"), mirror("stage1p", "cmfb"), mirror("stage1n", "cmfb"),
+                        mirror("cmref", "cmref"), mirror("cmfb", "cmfb"), mirror("cmfb", "cmfb"), mirror("cmref", "cmref")],
+            ring="n_low"),
+        Row("loads_b", [load("stage1n"), load("stage1p"), load("stage1n"), load("stage1p"), gap,
+                        mirror("cmref", "cmref"), mirror("cmfb", "cmfb"), mirror("stage1n", "cmfb"), mirror("stage1p", "cmfb"),
+                        mirror("cmfb", "cmfb"), mirror("cmref", "cmref"), mirror("kick", "cmref")], ring="n_high"),
+        Row("outputs", [output("outp", "stage1p"), output("outn", "stage1n"), output("outn", "stage1n"), output("outp", "stage1p")],
+            ring="n"),
+    ]
+
+
+PORTS = "sump sumn outp outn rstp rstn vcm ph phb dph dphb boost nbias ncas pbias vdd vss".split()
+PROBED = ["stage1p", "stage1n", "kick"]
+
+
+def build(path):
+    generate()
+    kinds = {name: Kind(name, gdstk.read_gds(str(DEVICES / f"{name}.gds")))
+             for name in [*MOS, *(f"res_{name}" for name in RESISTORS)]}
+    library = gdstk.Library("rishold", unit=1e-6, precision=1e-9)
+    top = library.new_cell("core")
+    for kind in kinds.values():
+        library.add(kind.cell)
+
+    rows = rows_of_core()
+    for row in rows:
+        place_row(row, kinds, top)
+    width = max(row.right for row in rows)
+    for row in rows:
+        if row.ring:
+            row.right = width
+            supply = "vdd" if row.ring[0] == "n" else "vss"
+            if not row.ring.endswith("high"):
+                row.down.append((supply, 1.0, None))
+            if not row.ring.endswith("low"):
+                row.up.append((supply, 1.0, None))
+
+    tracks = {}  # net: [(y, x_from, x_to)]
+
+    def channel(y, below, below_base, above, above_rel, cap_stubs=()):
+        """Tracks for the terms of the row below (group one) and of the row above (group two); returns the channel's top."""
+        y_track = y + 0.8
+        lower = list(dict.fromkeys(net for net, *_ in below))
+        upper = list(dict.fromkeys([*(net for net, *_ in above), *(net for net, _ in cap_stubs)]))
+        where = {}
+        for n, net in enumerate(lower):
+            where["low", net] = y_track + n * TRACK_PITCH
+        y_track += len(lower) * TRACK_PITCH + (0.3 if lower else 0)
+        for n, net in enumerate(upper):
+            where["high", net] = y_track + n * TRACK_PITCH
+        top_y = y_track + len(upper) * TRACK_PITCH + 0.5
+        spans = {}
+        for net, x, rel in below:
+            yt = where["low", net]
+            y_from = below_base + rel if rel is not None else below_ring_top[0]
+            rect(top, MET1, x - STUB / 2, y_from, x + STUB / 2, yt)
+            via1(top, x, yt)
+            spans.setdefault(("low", net), []).append(x)
+        pending.clear()
+        for net, x, rel in above:
+            pending.append((net, x, rel, where["high", net]))
+            spans.setdefault(("high", net), []).append(x)
+        for net, x in cap_stubs:
+            yt = where["high", net]
+            pending.append((net, x, "met3", yt))
+            spans.setdefault(("high", net), []).append(x)
+        for (group, net), xs in spans.items():
+            yt = where[group, net]
+            tracks.setdefault(net, []).append((yt, min(xs), max(xs)))
+        return top_y
+
+    pending = []
+    below_ring_top = [0.0]
+
+    def finish_above(base, ring_bottom):
+        for net, x, rel, yt in pending:
+            if rel == "met3":
+                continue
+            y_from = base + rel if rel is not None else ring_bottom
+            rect(top, MET1, x - STUB / 2, yt, x + STUB / 2, y_from)
+            via1(top, x, yt)
+
+    y = 0.0
+    previous, previous_base = None, 0.0
+    ring_start = {}
+    for row in rows:
+        y = channel(y, previous.up if previous else [], previous_base, row.down, None)
+        ring_bottom = None
+        if row.ring and not row.ring.endswith("high"):
+            ring_bottom = y + RING / 2
+            base = y + RING + CLEARANCE - row.low
+            ring_start[row.ring[0]] = y
+            tap_strip(top, 0.0, y, width, y + RING, row.ring[0] == "n")
+            tap_contact(top, 1.0, ring_bottom)
+        else:
+            base = y + CLEARANCE - row.low
+        finish_above(base, ring_bottom)
+        for shape in row.shapes:
+            shape(base)
+        y = base + row.high + CLEARANCE
+        if row.ring and not row.ring.endswith("low"):
+            well_tap = row.ring[0] == "n"
+            tap_strip(top, 0.0, y, width, y + RING, well_tap)
+            tap_contact(top, 1.0, y + RING / 2)
+            start = ring_start[row.ring[0]]
+            tap_strip(top, 0.0, start + RING, RING, y, well_tap)
+            tap_strip(top, width - RING, start + RING, width, y, well_tap)
+            below_ring_top[0] = y + RING / 2
+            if well_tap:
+                ring_start.setdefault("well_bottom", start)
+                ring_start["well_top"] = y + RING
+            y += RING
+        previous, previous_base = row, base
+
+    # capacitors above the last channel
+    block_x = 0.0
+    probe = cap_block(gdstk.Cell("probe"), block_x, 0.0)
+    y_top_channel = y
+    y = channel(y, previous.up, previous_base, [], None, cap_stubs=probe)
+    block_y = y + 0.5 + FEED
+    cap_block(top, block_x, block_y)
+    for net, x, rel, yt in pending:
+        rect(top, MET3, x - 0.2, yt, x + 0.2, block_y - FEED)
+        via2(top, x, yt)
+
+    # nwell over the PMOS rows and their well taps
+    rect(top, NWELL, -0.6, ring_start["well_bottom"] - 0.6, width + 0.6, ring_start["well_top"] + 0.6)
+
+    # BUS
+    # met3 columns left of the rows for ports and for nets on more than one track
+    bussed = [net for net in dict.fromkeys([*PORTS, *PROBED, *tracks]) if net in tracks and (net in PORTS or net in PROBED or len(tracks[net]) > 1)]
+    for n, net in enumerate(bussed):
+        x = -2.0 - n * COLUMN_PITCH
+        ys = [yt for yt, *_ in tracks[net]]
+        rect(top, MET3, x - COLUMN / 2, min(ys) - 0.4, x + COLUMN / 2, max(ys) + 0.4)
+        for yt, x_from, x_to in tracks[net]:
+            rect(top, MET2, x, yt - TRACK / 2, x_to, yt + TRACK / 2)
+            via2(top, x, yt)
+        if net in PORTS or net in PROBED:
+            label = LABEL[MET3]
+            top.add(gdstk.Label(net, (x, (min(ys) + max(ys)) / 2), layer=label[0], texttype=label[1]))
+    for net, spans in tracks.items():
+        if net not in bussed:
+            for yt, x_from, x_to in spans:
+                rect(top, MET2, x_from, yt - TRACK / 2, x_to, yt + TRACK / 2)
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    box = top.bounding_box()
+    print(f"core: {box[1][0] - box[0][0]:.1f} x {box[1][1] - box[0][1]:.1f} um, {len(bussed)} bus columns -> {path}")
+
+
+if __name__ == "__main__":
+    build(Path(sys.argv[1]) if len(sys.argv) > 1 else BUILD / "gds" / "core.gds")
