@@ -2,9 +2,9 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all gmid rtl test signoff check step deadstart clean
+.PHONY: all gmid rtl layout plot test signoff check step deadstart clean
 
-all: gmid rtl
+all: gmid rtl layout
 
 gmid: $(BUILD)/gmid/flicker.csv
 
@@ -20,6 +20,16 @@ rtl: $(SEQ_VVP)
 $(SEQ_VVP): $(SEQ_SOURCES)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s rishold_seq_cosim -o $@ $(SEQ_SOURCES)
+
+# LAYOUT
+# the script regenerates its devices with Magic only when their list changes, so it always runs
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout:
+	$(PYTHON) layout/core.py $(BUILD)/gds/core.gds
+
+plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py $(BUILD)/gds/core.gds doc/core_layout.png
 
 # SIGN-OFF
 # every configuration in signoff/, whole; the limits files are included by them

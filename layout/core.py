@@ -45,26 +45,26 @@ SEGMENT_PITCH = 2.0
 # DEVICE KINDS
 # name: (kit device, w per finger, l, fingers)
 MOS = {
-    "sink": ("nfet_01v8", 4.5, 2, 2),
-    "pair": ("nfet_01v8_lvt", 7, 1.5, 2),
-    "cmfb": ("nfet_01v8_lvt", 7, 1.5, 1),
-    "cascode": ("nfet_01v8", 4.4, 0.5, 2),
-    "kick_sink": ("nfet_01v8", 2.7, 2, 1),
-    "starter": ("nfet_01v8", 1, 2, 1),
-    "inverter_n": ("nfet_01v8", 0.5, 0.15, 1),
-    "boost_n": ("nfet_01v8_lvt", 4, 0.15, 1),
-    "switch_n": ("nfet_01v8_lvt", 2, 0.35, 1),
-    "load": ("pfet_01v8_lvt", 3.2, 2, 2),
-    "mirror": ("pfet_01v8_lvt", 2.7, 1, 1),
-    "output": ("pfet_01v8_lvt", 7, 1, 4),
-    "inverter_p": ("pfet_01v8", 1, 0.15, 1),
-    "boost_p": ("pfet_01v8_lvt", 5, 0.35, 2),
-    "switch_p": ("pfet_01v8_lvt", 3, 0.35, 1),
+    "sink": ("nfet_01v8", 4.5, 2, 2),  # two m units of XMT, XM6P/N and XMET
+    "pair": ("nfet_01v8_lvt", 7, 1.5, 2),  # one m unit of XM1P/N
+    "cmfb": ("nfet_01v8_lvt", 7, 1.5, 1),  # half of XMEA/B, so that each pair is two by two
+    "cascode": ("nfet_01v8", 4.4, 0.5, 2),  # XM7P/N
+    "kick_sink": ("nfet_01v8", 2.7, 2, 1),  # XMKN
+    "starter": ("nfet_01v8", 1, 2, 1),  # XMSP/N
+    "inverter_n": ("nfet_01v8", 0.5, 0.15, 1),  # XMIN
+    "boost_n": ("nfet_01v8_lvt", 4, 0.15, 1),  # XMBNP/N
+    "switch_n": ("nfet_01v8_lvt", 2, 0.35, 1),  # half of XN, all of XND
+    "load": ("pfet_01v8_lvt", 3.2, 2, 2),  # two m units of XM3P/N
+    "mirror": ("pfet_01v8_lvt", 2.7, 1, 1),  # m unit of XM4P/N, XMDA/B and XMKP
+    "output": ("pfet_01v8_lvt", 7, 1, 4),  # half of XM5P/N
+    "inverter_p": ("pfet_01v8", 1, 0.15, 1),  # XMIP
+    "boost_p": ("pfet_01v8_lvt", 5, 0.35, 2),  # XMBPP/N
+    "switch_p": ("pfet_01v8_lvt", 3, 0.35, 1),  # half of XP, all of XPD
 }
 # name: (generator, w, l)
 RESISTORS = {
-    "reset": ("res_high_po_0p69", 0.69, 41.35),
-    "sense": ("res_high_po_0p35", 0.35, 37.5),
+    "reset": ("res_high_po_0p69", 0.69, 41.35),  # XR1, XR2
+    "sense": ("res_high_po_0p35", 0.35, 37.5),  # an eighth of XRSP/N
 }
 ZERO_WIDTH, ZERO_LENGTH = 1.0, 5.4
 MILLER, BOOST_UNIT, SENSE_CAP = 29.85, 27.29, 7.0
@@ -84,7 +84,7 @@ def grid(value):
 
 # DEVICE GENERATION
 def generate():
-    """Draw every device kind with the kit's Magic procedures, once per change of this script."""
+    """Draw every device kind with the kit's Magic procedures, again only when the list changes."""
     DEVICES.mkdir(parents=True, exist_ok=True)
     lines = ["proc make {name kind params} {", "    load $name",
              "    set p [sky130::sky130_fd_pr__${kind}_defaults]",
@@ -98,13 +98,16 @@ def generate():
     lines.append("quit -noprompt")
     script = "\n".join(lines) + "\n"
     stamp = DEVICES / "make.tcl"
-    if stamp.exists() and stamp.read_text() == script and all((DEVICES / f"{name}.gds").exists() for name in MOS):
+    names = [*MOS, *(f"res_{name}" for name in RESISTORS)]
+    if stamp.exists() and stamp.read_text() == script and all((DEVICES / f"{name}.gds").exists() for name in names):
         return
+    for name in names:
+        (DEVICES / f"{name}.gds").unlink(missing_ok=True)
     stamp.write_text(script)
     rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "make.tcl"], cwd=DEVICES,
                             capture_output=True, text=True)
-    missing = [name for name in [*MOS, *(f"res_{name}" for name in RESISTORS)] if not (DEVICES / f"{name}.gds").exists()]
+    missing = [name for name in names if not (DEVICES / f"{name}.gds").exists()]
     if result.returncode or missing:
         sys.exit(f"Magic did not draw {missing or 'the devices'}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
 
@@ -118,7 +121,6 @@ class Kind:
 
     def __init__(self, name, library):
         self.cell = next(cell for cell in library.top_level() if cell.name == name)
-        self.pmos = MOS.get(name, ("",))[0].startswith("pfet")
         diff = boxes(self.cell, DIFF)
         if diff:
             (self.x0, self.y0), (self.x1, self.y1) = diff[0]
@@ -440,8 +442,8 @@ def build(path):
 
     tracks = {}  # net: [(y, x_from, x_to)]
 
-    def channel(y, below, below_base, above, above_rel, cap_stubs=()):
-        """Tracks for the terms of the row below (group one) and of the row above (group two); returns the channel's top."""
+    def channel(y, below, below_base, above, cap_stubs=()):
+        """Tracks for the terminals of the row below, then for those of the row above; returns the channel's top."""
         y_track = y + 0.8
         lower = list(dict.fromkeys(net for net, *_ in below))
         upper = list(dict.fromkeys([*(net for net, *_ in above), *(net for net, _ in cap_stubs)]))
@@ -487,7 +489,7 @@ def build(path):
     previous, previous_base = None, 0.0
     ring_start = {}
     for row in rows:
-        y = channel(y, previous.up if previous else [], previous_base, row.down, None)
+        y = channel(y, previous.up if previous else [], previous_base, row.down)
         ring_bottom = None
         if row.ring and not row.ring.endswith("high"):
             ring_bottom = y + RING / 2
@@ -517,9 +519,8 @@ def build(path):
 
     # capacitors above the last channel
     block_x = 0.0
-    probe = cap_block(gdstk.Cell("probe"), block_x, 0.0)
-    y_top_channel = y
-    y = channel(y, previous.up, previous_base, [], None, cap_stubs=probe)
+    stubs = cap_block(gdstk.Cell("stubs"), block_x, 0.0)
+    y = channel(y, previous.up, previous_base, [], cap_stubs=stubs)
     block_y = y + 0.5 + FEED
     cap_block(top, block_x, block_y)
     for net, x, rel, yt in pending:
@@ -531,7 +532,8 @@ def build(path):
 
     # BUS
     # met3 columns left of the rows for ports and for nets on more than one track
-    bussed = [net for net in dict.fromkeys([*PORTS, *PROBED, *tracks]) if net in tracks and (net in PORTS or net in PROBED or len(tracks[net]) > 1)]
+    named = [*PORTS, *PROBED]
+    bussed = [net for net in dict.fromkeys([*named, *tracks]) if net in tracks and (net in named or len(tracks[net]) > 1)]
     for n, net in enumerate(bussed):
         x = -2.0 - n * COLUMN_PITCH
         ys = [yt for yt, *_ in tracks[net]]
@@ -539,7 +541,7 @@ def build(path):
         for yt, x_from, x_to in tracks[net]:
             rect(top, MET2, x, yt - TRACK / 2, x_to, yt + TRACK / 2)
             via2(top, x, yt)
-        if net in PORTS or net in PROBED:
+        if net in named:
             label = LABEL[MET3]
             top.add(gdstk.Label(net, (x, (min(ys) + max(ys)) / 2), layer=label[0], texttype=label[1]))
     for net, spans in tracks.items():
