@@ -61,7 +61,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 On a fresh machine, from the repository's root:
 
 ```
-python3 -m pip install numpy matplotlib pytest
+python3 -m pip install numpy matplotlib pytest gdstk
 make step
 ```
 
@@ -72,6 +72,8 @@ make check
 ```
 
 `make check` runs what CI runs: the project's own tests, `signoff run` on every configuration in signoff/, and the dead-start bench at every corner. `.ci/run` installs the Python packages and calls it.
+
+`make layout` draws the core (the OTA and both reset switches) with layout/core.py into build/gds/core.gds, placing devices that the kit's Magic procedures draw; `signoff run signoff/core.toml` checks its DRC, LVS and extraction and its gain-bandwidth row at the five corners, and `make plot` redraws doc/core_layout.png with KLayout.
 
 Other targets: `make gmid` writes the gm/ID tables to build/gmid (one CSV a device, with flicker.csv for the flicker corners), and `python3 gmid/lookup.py DEVICE L GM_ID` reads a point from them. While designing, `signoff sim signoff/rishold.toml BENCH --corner tt` runs one bench at one corner.
 
