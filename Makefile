@@ -2,7 +2,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all gmid rtl test signoff check step deadstart clean
+.PHONY: all gmid rtl test signoff check step deadstart crossed clean
 
 all: gmid rtl
 
@@ -52,6 +52,17 @@ deadstart: all
 step: all
 	signoff sim signoff/rishold.toml step --corner tt --out $(BUILD)/step
 	$(PYTHON) scripts/plot_step.py $(BUILD)/step/spec/step $(BUILD)/step_tt.png
+
+# CORNER CROSSINGS
+# outside CI; CROSSINGS and BENCHES narrow the runs, names with commas between them
+JOBS ?= 6
+CROSSINGS ?=
+BENCHES ?=
+MINUTES ?=
+
+crossed: all
+	$(PYTHON) scripts/crossed.py --jobs $(JOBS) $(if $(CROSSINGS),--crossings $(CROSSINGS)) \
+	  $(if $(BENCHES),--benches $(BENCHES)) $(if $(MINUTES),--minutes $(MINUTES))
 
 test:
 	$(PYTHON) -m pytest -q tests
