@@ -2,7 +2,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all gmid rtl test signoff check step deadstart crossed clean
+.PHONY: all gmid rtl test signoff check step deadstart crossed montecarlo clean
 
 all: gmid rtl
 
@@ -63,6 +63,22 @@ MINUTES ?=
 crossed: all
 	$(PYTHON) scripts/crossed.py --jobs $(JOBS) $(if $(CROSSINGS),--crossings $(CROSSINGS)) \
 	  $(if $(BENCHES),--benches $(BENCHES)) $(if $(MINUTES),--minutes $(MINUTES))
+
+# MONTE CARLO
+# outside CI; about 30 minutes of the whole machine at 100 samples. signoff's exit status is not
+# taken, because a missed row is a result: the summary fails where a row has no values
+SAMPLES ?= 100
+SEED ?= 2
+CORNER ?=
+CORES ?=
+MONTECARLO_BENCHES := offset step
+
+montecarlo: all
+	signoff sim signoff/rishold.toml $(MONTECARLO_BENCHES) --samples $(SAMPLES) --seed $(SEED) \
+	  --out $(BUILD)/montecarlo $(if $(CORNER),--corner $(CORNER)) $(if $(CORES),-j $(CORES)) \
+	  2>&1 | tee $(BUILD)/montecarlo.log
+	$(PYTHON) scripts/montecarlo.py signoff/rishold.toml $(BUILD)/montecarlo $(MONTECARLO_BENCHES) \
+	  --log $(BUILD)/montecarlo.log
 
 test:
 	$(PYTHON) -m pytest -q tests
