@@ -73,6 +73,8 @@ make check
 
 `make check` runs what CI runs: the project's own tests, `signoff run` on every configuration in signoff/, and the dead-start bench at every corner. `.ci/run` installs the Python packages and calls it.
 
+Two targets run outside CI. `make crossed` runs the benches that can fail at corner crossings (step, function, powerup, deadstart, testmode, ac, stability) once at each of fifteen crossings inside the specification's ranges, through one configuration per crossing that scripts/crossed.py writes into build/crossed/, and writes build/crossed/table.md with signoff's judgement of each row; CROSSINGS and BENCHES (names with commas between them) narrow it, JOBS (default 6) sets the runs at once and MINUTES each bench's time-out. `make montecarlo` runs offset and step on 100 mismatch samples at seed 2 (SAMPLES, SEED, CORNER and CORES change that) and writes build/montecarlo/summary.md, with the sample count, mean, sigma, abs(mean) + 3 sigma and worst sample of each row and corner; at 100 samples it takes about 30 minutes of the whole machine.
+
 Other targets: `make gmid` writes the gm/ID tables to build/gmid (one CSV a device, with flicker.csv for the flicker corners), and `python3 gmid/lookup.py DEVICE L GM_ID` reads a point from them. While designing, `signoff sim signoff/rishold.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Blocks
