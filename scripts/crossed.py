@@ -273,9 +273,10 @@ def main():
     for pair in pairs:
         for result in lines[pair]:
             counts[verdict(result)] = counts.get(verdict(result), 0) + 1
-            if verdict(result) in ("missed", "failed"):
-                print(f"{verdict(result)}: {pair[0]} {pair[1]} {result.row or '(run)'}"
-                      + (f" {result.value:.5g} {result.unit} ({result.limit})" if result.value is not None else f": {result.reason}"))
+            if verdict(result) == "missed":
+                print(f"missed: {pair[0]} {pair[1]} {result.row} {result.value:.5g} {result.unit} ({result.limit})")
+            elif verdict(result) == "failed":
+                print(f"failed: {pair[0]} {pair[1]} {result.row or '(run)'}: {result.reason}")
     print(", ".join(f"{count} {name}" for name, count in sorted(counts.items())) + f"; table in {OUT / 'table.md'}")
     if counts.get("failed"):
         sys.exit(1)

@@ -104,7 +104,8 @@ def logged_samples(spec, row, values):
         expected = STATISTICS[statistic](statistics.fmean(values), statistics.stdev(values))
         if len(expected) != len(stated) or not all(
                 math.isclose(a, b, rel_tol=1e-9, abs_tol=1e-12) for a, b in zip(sorted(expected), sorted(stated))):
-            raise ReportError(f"row {row['name']}: the sample logs at {corner} give a {statistic} of {expected}, values.csv {stated}")
+            raise ReportError(f"row {row['name']}: the sample logs at {corner} give a {statistic} of {expected}, "
+                              f"values.csv {stated}")
         found[corner] = samples
     return found
 

@@ -257,7 +257,8 @@ def results(values, lines, rows):
                 raise ReportError(f"row {row['name']}: {line.status} in table.md, yet values.csv has no value")
             chosen = worst(found, row)
             if f"{chosen.value:.5g}" != line.worst:
-                raise ReportError(f"row {row['name']}: worst {chosen.value:.5g} of values.csv is not the {line.worst} of table.md")
+                raise ReportError(f"row {row['name']}: worst {chosen.value:.5g} of values.csv is not "
+                                  f"the {line.worst} of table.md")
             result.value, result.where = chosen.value, chosen.where
         joined.append(result)
     if by_name:
