@@ -2,7 +2,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all gmid rtl layout plot test signoff check step deadstart clean
+.PHONY: all gmid rtl layout plot test signoff check step deadstart crossed montecarlo clean
 
 all: gmid rtl layout
 
@@ -62,6 +62,33 @@ deadstart: all
 step: all
 	signoff sim signoff/rishold.toml step --corner tt --out $(BUILD)/step
 	$(PYTHON) scripts/plot_step.py $(BUILD)/step/spec/step $(BUILD)/step_tt.png
+
+# CORNER CROSSINGS
+# outside CI; CROSSINGS and BENCHES narrow the runs, names with commas between them
+JOBS ?= 6
+CROSSINGS ?=
+BENCHES ?=
+MINUTES ?=
+
+crossed: all
+	$(PYTHON) scripts/crossed.py --jobs $(JOBS) $(if $(CROSSINGS),--crossings $(CROSSINGS)) \
+	  $(if $(BENCHES),--benches $(BENCHES)) $(if $(MINUTES),--minutes $(MINUTES))
+
+# MONTE CARLO
+# outside CI; about 30 minutes of the whole machine at 100 samples. signoff's exit status is not
+# taken, because a missed row is a result: the summary fails where a row has no values
+SAMPLES ?= 100
+SEED ?= 2
+CORNER ?=
+CORES ?=
+MONTECARLO_BENCHES := offset step
+
+montecarlo: all
+	signoff sim signoff/rishold.toml $(MONTECARLO_BENCHES) --samples $(SAMPLES) --seed $(SEED) \
+	  --out $(BUILD)/montecarlo $(if $(CORNER),--corner $(CORNER)) $(if $(CORES),-j $(CORES)) \
+	  2>&1 | tee $(BUILD)/montecarlo.log
+	$(PYTHON) scripts/montecarlo.py signoff/rishold.toml $(BUILD)/montecarlo $(MONTECARLO_BENCHES) \
+	  --log $(BUILD)/montecarlo.log
 
 test:
 	$(PYTHON) -m pytest -q tests
