@@ -2,7 +2,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all gmid rtl layout plot test signoff check step deadstart crossed montecarlo clean
+.PHONY: all gmid rtl layout plot test signoff check step headroom crossed montecarlo clean
 
 all: gmid rtl layout
 
@@ -41,21 +41,15 @@ signoff: all
 	  signoff run $$config || exit 1; \
 	done
 
-check: all test signoff deadstart
+check: all test signoff
 
-# DEAD START
-# no locked row holds this bench yet, so its figure is printed at every corner and judged by no one
-CORNERS := tt ss_cold ss_hot ff_hot
+# HEADROOM
+# The OTA's vds - vdsat and the reset gate's resistance are device quantities, which only the
+# schematic has, so this bench runs with --schematic at every corner, outside CI.
+CORNERS := tt,ss_cold,ss_hot,ff_hot,sf_cold
 
-deadstart: all
-	@for corner in $(CORNERS); do \
-	  signoff sim signoff/rishold.toml deadstart --corner $$corner --out $(BUILD)/deadstart/$$corner \
-	    > $(BUILD)/deadstart_$$corner.log 2>&1 & \
-	done; wait
-	@for corner in $(CORNERS); do \
-	  grep -h "^deadstart $$corner" $(BUILD)/deadstart_$$corner.log || \
-	    { echo "deadstart $$corner gave no figure"; cat $(BUILD)/deadstart_$$corner.log; exit 1; }; \
-	done
+headroom: all
+	signoff sim signoff/rishold.toml headroom --schematic --corner $(CORNERS) --out $(BUILD)/headroom
 
 # MAIN JOB
 # the whole-channel step bench at the typical corner, with a plot of its differential output

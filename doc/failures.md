@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and the fix.
+Each entry is a failure met while building the channel, with its cause and the fix.
 
 ## Sequencer
 
@@ -34,5 +34,12 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Poly resistors silent in .noise.** res_xhigh_po and res_high_po contribute nothing to ngspice's noise. The noise deck measures Rf and Cin on a second hp_network outside the channel and adds Rf's 4kT/R, referred to the input through Cin.
 - **meas does not work on a noise plot, and vectors stay in their plot.** The noise deck reads the single-point spectrum directly and carries values between plots as variables.
 - **d_cosim does not survive a second transient.** After `reset` or a second `tran` the co-simulator reports 0 inputs and outputs, so the dead-start case is its own deck and not a second run of the powerup deck.
-- **Dead start not recovered at ss.** From outputs and summing nodes at 0 V at full supply, the summing nodes' common mode reaches only 0.59 to 0.61 V in the 4 us power-up reset, because it charges through R_rst (Cin + Cf) with a time constant near 2.5 us. The starved pair then lets the start-up device and the CMFB trade the output common mode, 30 to 37 mV below vcm after 20 us. Not fixed in this cut; it stays in signoff/pending.
+- **Dead start not recovered at ss.** From outputs and summing nodes at 0 V at full supply, the summing nodes' common mode reached only 0.59 to 0.62 V in the 4 us power-up reset, because it charges through R_rst (Cin + Cf) with a time constant near 3 us once the outputs are up. The starved pair then let the start-up device and the CMFB trade the output common mode in a slow relaxation oscillation (outputs swinging between 0.64 and 0.89 V at ss_cold), and the 20 us figure read 30 to 43 mV. Releasing the first reset at 8.7 us still left 17 to 23 mV, at 12.7 us 1 to 6 mV. The sequencer now holds reset for 256 periods (16 us) after rst_n whatever the strobe does, and the figure is 0.2 to 2.5 mV at the five corners.
 - **Common-mode loop turned over at low frequency.** Below about 100 kHz a second common-mode path through the summing nodes lifts the reference-to-output gain above one, so T = H/(1 - H) starts at -180 degrees. The measurement reads the common-mode margin only at the crossing and does not check its start.
+
+## Corners
+
+- **Channel never reset at sf, 1.62 V, -40 C.** The switch driver's cross-coupled keeper solved its operating point in the wrong state, and the always-on pass gate from the reset line into it held the kit buffer's output at 0.55 V. ph stayed low and the step railed the outputs. The keeper is gone, so no driven input fights a latch, and sf_cold is a corner of the project's configuration with its own residual row.
+- **Rf had no temperature coefficient.** The kit's res_xhigh_po body is a behavioural source, on which ngspice drops the model card's tc1 and tc2. Scaling the segments' length by a `.param` of `temper` failed, because ngspice does not evaluate `temper` in a subcircuit's instance parameters, and `alterparam` with `reset` cannot be used because d_cosim does not survive a reset. Every deck now sets tc1, tc2 and dtemp on the 24 body sources with `alter` before its first analysis (benches/rf_temperature.spice). lf_corner at ff_hot moved from 3.96 to 4.56 kHz.
+- **Test-out error at 0.9 V.** With an output driven to 0.9 V at ss_cold the test-out gate's NMOS is near off (0.72 V of gate drive with 0.9 V of source-to-bulk bias) and the 40 um PMOS carried the level alone, about 1 kohm, so the pad read 0.87 mV low against 0.5 mV. The PMOS is now 240 um, and the error is 0.28 mV there.
+- **A threshold of 0.9 V on the release measures.** The decks found reset's release at 0.9 V, 56% of the supply at 1.62 V. They now use vdd/2.
