@@ -10,9 +10,12 @@ XRF iref nbias vss sky130_fd_pr__res_high_po w=1 l=15  ; 5.2 kohm, carries no DC
 XCF nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; 0.2 pF, with XRF filters the bench current
 
 * PMOS REFERENCE
-XMN1 pmirror nbias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 m=2 mult=2 ad=1.305 as=1.305 pd=9.58 ps=9.58  ; 10 uA, copy of XMN0 at its drain voltage
-XMN1C pbias vcm pmirror vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1.5 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; as XMN0C
-XMP1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 m=5 mult=5 ad=0.928 as=0.928 pd=6.98 ps=6.98  ; 10 uA at gm/ID 8, L 2, VSD near the loads' 0.65 V
+* The output common mode balances the loads' current against half the tail's through a CMFB of
+* only 35 uS, so 1% between them moves it by about 6 mV. This branch runs at 40 uA on four
+* times the area of XMN0, which halves its share of that mismatch.
+XMN1 pmirror nbias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 m=8 mult=8 ad=1.305 as=1.305 pd=9.58 ps=9.58  ; 40 uA, eight units as in the tail
+XMN1C pbias vcm pmirror vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1.5 m=4 mult=4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; four of XMN0C's units
+XMP1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 m=20 mult=20 ad=0.928 as=0.928 pd=6.98 ps=6.98  ; 40 uA at gm/ID 8, L 2, VSD near the loads' 0.65 V
 
 * CASCODE GATES
 XMP4 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 4 uA
