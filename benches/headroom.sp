@@ -2,6 +2,7 @@ rishold OTA headroom and reset gate resistance, schematic only
 .include ../spice/rishold.spice
 .include channel.spice
 .include rf_temperature.spice
+.include op_start.spice
 
 * SUPPLY AND REFERENCE CURRENT
 Vdd vdd 0 {vdd}

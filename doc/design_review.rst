@@ -2,11 +2,14 @@ Design review
 =============
 
 The plan was reviewed before any design work, by reviewers who saw only the requirements and
-the plan, and again later by reading the plan and the specification. Each finding below gives
-the failing case, its severity, what was done about it, and the bench and figure that cover it
-in the first cut. Figures are from the schematic, from ``signoff run signoff/rishold.toml``
-unless another command is named, and give the range over the four corners (tt, ss_cold,
-ss_hot, ff_hot) and the mismatch samples.
+the plan, and again later by reading the plan and the specification. A second review, after the
+first cut, read its netlists and decks and ran them at other corners (R11 to R16). Each finding
+below gives the failing case, its severity, what was done about it, and the bench and figure
+that cover it. Unless another command is named, figures of R1 to R10 and S1 are from the first
+cut's schematic (``signoff run signoff/rishold.toml`` over tt, ss_cold, ss_hot and ff_hot), and
+figures of R11 onwards, and the closing notes of R8 to R10, are from ``signoff run
+signoff/rishold.toml`` on commit b2c6a52, with the core extracted, over those corners and
+sf_cold.
 
 .. list-table::
    :header-rows: 1
@@ -97,9 +100,9 @@ ss_hot, ff_hot) and the mismatch samples.
      - Minor
      - Rf is 12 segments of 120 um of res_xhigh_po at w = 0.35 um, 10.6 Mohm at tt.
      - ac: lf_corner_khz 3.00 at tt, 3.96 at ff_hot, 2.33 at ss. noise: rf_mohm 10.6 at tt.
-       ngspice drops this resistor's temperature coefficient, and applying the kit's by hand
-       gives about 4.6 kHz at ff_hot.
-     - Closed, with the temperature caveat
+       ngspice dropped this resistor's temperature coefficient in the first cut (see R16).
+     - Closed. With the coefficients set (R16), lf_corner_khz is 4.55 at ff_hot and 1.97 at
+       ss_cold
    * - R9
      - At power-up every node starts at 0 V. With the pair's gates at 0 V the outputs stay at
        0 V and feed themselves back, so the channel can stay dead.
@@ -111,18 +114,16 @@ ss_hot, ff_hot) and the mismatch samples.
        (``make deadstart``, signoff sim at each corner), starting at full supply from the dead
        state: cm_error_dead_mv 12.6 at tt and 2.1 at ff_hot, but 29.5 at ss_cold and 37.3 at
        ss_hot.
-     - Open at ss. The summing nodes' common mode charges through R_rst (Cin + Cf), about
-       2.5 us, and is 0.59 to 0.61 V when the 4 us power-up reset ends. The pair is then
-       starved and the start-up device and the CMFB trade the output common mode. Listed in
-       signoff/pending
+     - Closed by R12. The dead start is a row (dead_start), 0.51 to 2.51 mV
    * - R10
      - The planted fault "nulling resistor left out" moves pm_settled by about 4 degrees,
        which no row catches.
      - Serious for sign-off
      - The second circuit fault is the cboost gate driven from the inverted enable, caught by
        hf_corner.
-     - Not planted yet. Listed in signoff/pending
-     - Open
+     - tests/faults/cboost_inverted.patch, on the OTA's schematic and the core's drawing alike,
+       caught by ``signoff run`` (faults: hf_corner went from pass to fail).
+     - Closed
    * - S1
      - Signed errors held to an upper limit only: an output of -60 mV at 15 us reads -6 mV and
        passes, a latched OTA reads -810 mV of common-mode error and passes, a pad 2 mV below
@@ -133,3 +134,96 @@ ss_hot, ff_hot) and the mismatch samples.
      - tests/test_measure.py: -60 mV gives 6 mV, a latched output gives 810 mV, a pad 2 mV
        above or below gives 2 mV, the worse side is taken in either order.
      - Closed for the built benches. The model is not built yet
+   * - R11
+     - sf, 1.62 V, -40 C, res and cap high. The switch driver's cross-coupled keeper solves its
+       operating point in the wrong state, and the always-on pass gate from the reset line into
+       it holds the kit buffer's output at 0.55 V. ph stays low, the step rails the outputs and
+       no release is seen.
+     - Serious
+     - The keeper is removed, so no driven input fights a latch. sf_cold is a fifth corner of
+       the project's configuration, and residual_sf_cold holds the residual there on three
+       samples.
+     - step at sf_cold: release2_us found, residual_sf_cold 0.019 to 0.035 mV. function
+       bit_errors 0 at every corner. Before the fix (schematic, ``signoff sim`` step at
+       sf_cold) release2 was never found.
+     - Closed
+   * - R12
+     - Dead start at full supply: cm_error_dead_mv 29.5 at ss_cold and 37.3 at ss_hot, 25 to 91
+       at crossings, because the summing nodes' common mode is 0.6 V when the 4 us first reset
+       ends. The starved pair let the start-up device and the CMFB oscillate slowly.
+     - Serious
+     - The sequencer holds reset for 256 periods (16 us) after rst_n whatever the strobe does.
+       Releasing the first reset at 8.7 us still left 17 to 23 mV, at 12.7 us 1 to 6 mV
+       (``signoff sim`` runs of the dead-start deck at ss_cold, ss_hot and sf_cold). The
+       benches' CW-on strobe moved from 6 to 18 us with it.
+     - dead_start row (at most 20 mV, every corner): 0.51 to 2.51 mV. Crossings: ``make
+       crossed`` (README).
+     - Closed
+   * - R13
+     - The step and ac decks saved device quantities inside the core and the dead-start deck
+       set .ic on the OTA's inner nodes. With the core extracted these runs would be voided,
+       and the cboost fault's run would crash.
+     - Serious
+     - The core's OTA outputs and reset-switch ends are separate pins, stage1p, stage1n and
+       kick are core-level nets labelled in the drawing, and the benches probe only those. The
+       stability deck places the core with the Tian probes between its OTA outputs and the
+       channel. Headroom and the reset gate's resistance come from the headroom bench, run
+       with --schematic (``make headroom``).
+     - ``signoff run``: every row of the channel is simulated with the extracted core (SIGNOFF
+       OPEN, only the unbuilt parts open). pm_reset_deg 63.9, pm_settled_deg 82.8, pm_cm_deg
+       57.9, pm_test_deg 56.3 at ff_hot, extracted.
+     - Closed
+   * - R14
+     - ac, noise and stability hold reset with sources, so crossed-corner runs of them alone
+       cannot show R11 or R12.
+     - Moderate
+     - ``make crossed`` runs step (two samples), function, powerup, deadstart, testmode, ac and
+       stability at fifteen crossings and writes a table.
+     - The README gives the table and its command, misses too.
+     - Closed
+   * - R15
+     - vcm is vdd/2, 0.81 to 0.99 V, while the test-mode row is specified at 0.9 V. At 0.9 V on
+       a 1.62 V supply at ss_cold the test-out gate's NMOS is near off, and the 40 um PMOS alone
+       gave about 1 kohm: the pad read 0.87 mV low (schematic, ``signoff sim`` testmode at
+       ss_cold).
+     - Moderate
+     - vdd/2 stays, because a 0.9 V level made from the bench current and a poly resistor would
+       spread about 14%. The departure ranges from -90 mV at 1.62 V to +90 mV at 1.98 V. The
+       testmode bench also drives each output in turn to 0.9 V with a step on the test input,
+       and the test-out PMOS is 240 um.
+     - test_dc_error_09v row (at most 0.5 mV): 0.027 to 0.300 mV, worst at ss_cold.
+       test_dc_error at vdd/2: 0.022 to 0.065 mV.
+     - Closed
+   * - R16
+     - ngspice drops res_xhigh_po's temperature coefficients in the loaded models, so Rf did
+       not move with temperature and lf_corner at ff_hot read 3.96 kHz where about 4.6 kHz was
+       expected.
+     - Minor
+     - Every deck sets the card's tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6 and the 25 C
+       reference on Rf's 24 body sources with ``alter`` before its first analysis
+       (benches/rf_temperature.spice). A length scaled by ``temper`` cannot be used, since
+       ngspice does not evaluate it in subcircuit parameters, and a reset stops d_cosim.
+       res_high_po is left alone.
+     - lf_corner_khz 4.55 at ff_hot (at most 5), 1.97 at ss_cold. noise: rf_mohm 7.85 at
+       ff_hot.
+     - Closed
+   * - S2
+     - The start-up device's trip margin: XMKP copies 2 uA against XMKN's 2.8 uA, so a skew or
+       mismatch near 40% would turn kick on in normal operation.
+     - Moderate
+     - Both currents are ratios of the same bench current, so process skew cancels. Mismatch
+       does not: on three samples at tt the output common mode sat 15 to 22 mV low and kick
+       reached 0.38 V (schematic). The CMFB's 35 uS turns each 1% between the loads' and the
+       tail's currents into about 6 mV, and the PMOS reference branch now runs at 40 uA on four
+       times the area. kick is printed by the step and powerup decks, and the powerup bench
+       runs three samples in rows startup_samples and kick_off.
+     - kick_off (at most 0.3 V): 0.086 to 0.116 V. startup_samples (at most 20 mV): 2.8 to
+       9.8 mV. step: kick_settled_v 0.065 to 0.129 V on every sample; kick_max_v reaches
+       0.97 V only while the step rails the outputs, before the reset path closes.
+     - Closed on the samples. Statistics beyond three samples are not run
+   * - S3
+     - The decks found reset's release at 0.9 V, 56% of the supply at 1.62 V.
+     - Minor
+     - Every measure on a logic edge uses vdd/2 (.csparam half_vdd).
+     - release times in step, function, offset, testmode, powerup and seq_demo.
+     - Closed

@@ -2,7 +2,7 @@
 
 Rishold is the receive-baseband offset canceller for the I channel of a mobile UHF RFID reader, in SKY130 with 1.8 V devices. It is a fully differential capacitive-feedback amplifier with a gain of 10. At CW-on a reset closes a resistive path across each feedback branch, which stores the self-jammer's DC step of up to 300 mV and the amplifier's offset on the input capacitors. When the reset opens, a settled high-pass corner near 3 kHz remains, so the FM0 backscatter at 40 to 640 kbps passes and the step does not. A production tester reaches the channel through an analog test mode.
 
-This is the first cut: every analog block at transistor level and the sequencer in SystemVerilog, simulated as schematics. Nothing is drawn yet, and the Python model is not built.
+Every analog block is at transistor level and the sequencer is SystemVerilog. The core (the OTA with both reset switches and their dummies) is drawn and extracted, and every channel bench simulates its extraction. The other blocks are simulated as schematics with estimated wire loads. The Python model and the sequencer's own bench and flow are not built yet.
 
 ## Block diagram
 
@@ -13,43 +13,52 @@ This is the first cut: every analog block at transistor level and the sequencer 
  test_inp/n --/                           |   Cf 5p         |       \--[test_mux out]-- test_outp/n
                                           |   Rf 10.6M      |
                                           +--[reset_switch]-+   R_rst 40k + LVT gate, half-size dummies
-                                                  |
- cw_on, clk, rst_n, test, reset_cycles --[rishold_seq]--reset--[switch_driver]
+                                          |    (drawn core)  |
+ cw_on, clk, rst_n, test, reset_cycles --[rishold_seq]--reset--[switch_driver]--ph, phb, dph, dphb
                                                \--test_out_en (also cboost in the ota)
  iref 10u --[bias]-- nbias, ncas, pbias            vdd --[divider in bias]-- vcm = vdd/2
 ```
 
 ## Results
 
-All figures are from the schematic, from `signoff run signoff/rishold.toml` (its spec/table.md and spec/values.csv), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), on three fixed mismatch samples a corner for the residual and 30 at tt for the offset. The last run ended with SIGNOFF OPEN: every transistor row is met, and the rows of the model and the sequencer's bench and flow are pending because those parts are not built.
+The figures below are from `signoff run signoff/rishold.toml` on commit b2c6a52 (its spec/table.md and spec/values.csv), with the core extracted (C only) and the other blocks as schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and sf_cold (sf, 1.62 V, -40 C, res and cap high), with three fixed mismatch samples a corner for the residual and 30 at tt for the offset. The run ended with SIGNOFF OPEN: every transistor row is met, and the rows of the model and of the sequencer's bench and flow are pending because those parts are not built. `signoff run signoff/core.toml` on commit f45bb4b, whose core is the same, gave SIGNOFF PASS (DRC, LVS, extraction and the core's gain-bandwidth row).
 
-| Row | Limit | Typical | Worst | Where |
+| Row | Limit | Typical (tt) | Worst | Where |
 |---|---|---|---|---|
-| residual (input-referred, 15 us after CW-on) | at most 1 mV | 0.451, 0.070, 0.121 mV | 0.473 mV | ss_hot sample 1 |
-| lf_corner | at most 5 kHz | 3.00 kHz | 3.96 kHz | ff_hot |
-| hf_corner | at least 1.5 MHz | 2.58 MHz | 1.89 MHz | ss_hot |
-| offset, abs(mean) + 3 sigma | within 10 mV | 4.72 mV | 4.72 mV | tt, 30 samples |
+| residual (input-referred, 15 us after CW-on) | at most 1 mV | 0.031, 0.020, 0.045 mV | 0.051 mV | ff_hot sample 3 |
+| residual_sf_cold (project row) | at most 1 mV | | 0.036 mV | sf_cold sample 3 |
+| lf_corner | at most 5 kHz | 3.01 kHz | 4.55 kHz | ff_hot |
+| hf_corner | at least 1.5 MHz | 2.50 MHz | 1.84 MHz | ss_hot |
+| offset, abs(mean) + 3 sigma | within 10 mV | 5.42 mV | | tt, 30 samples |
 | noise at 100 kHz (.noise estimate, ignores switching) | at most 30 nV/rtHz | 17.1 | 20.3 | ss_hot |
-| test_dc_error | at most 0.5 mV | 0.045 mV | 0.088 mV | ss_cold |
-| supply_current | at most 0.5 mA | 0.179 mA | | tt only |
+| test_dc_error (outputs at vdd/2) | at most 0.5 mV | 0.027 mV | 0.065 mV | ss_cold |
+| test_dc_error_09v (project row, each output in turn at 0.9 V) | at most 0.5 mV | 0.027 mV | 0.300 mV | ss_cold |
+| supply_current | at most 0.5 mA | 0.209 mA | | tt only |
 | function_tt, function (FM0 half-bits wrong) | 0 | 0 | 0 | every corner |
-| pm_reset | at least 50 deg | 73.8 | 66.2 | ff_hot |
-| pm_settled | at least 50 deg | 88.2 | 84.1 | ff_hot |
-| pm_cm | at least 50 deg | 65.3 | 62.9 | ff_hot |
-| pm_test | at least 45 deg | 62.7 | 58.1 | ff_hot |
-| startup (cm error 20 us after the ramp) | at most 20 mV | 3.0 mV | 9.4 mV | ss_hot |
-| hd3 (stretch) | at most -50 dBc | -68.4 dBc | -64.8 dBc | ff_hot |
+| pm_reset | at least 50 deg | 71.6 | 63.9 | ff_hot |
+| pm_settled | at least 50 deg | 86.9 | 82.8 | ff_hot |
+| pm_cm | at least 50 deg | 59.4 | 57.9 | ff_hot |
+| pm_test | at least 45 deg | 61.3 | 56.3 | ff_hot |
+| startup (cm error 20 us after the ramp) | at most 20 mV | 0.62 mV | 2.53 mV | ff_hot |
+| startup_samples (project row, three samples) | at most 20 mV | 2.8, 9.8, 9.8 mV | 9.8 mV | tt sample 2 |
+| kick_off (project row, start-up gate idle, three samples) | at most 0.3 V | 0.086, 0.116, 0.096 V | 0.116 V | tt sample 2 |
+| dead_start (project row, from 0 V at full supply) | at most 20 mV | 0.51 mV | 2.51 mV | ff_hot |
+| core_gbw (signoff/core.toml, core alone, 7 pF a side) | at least 17 MHz | 26.7 MHz | 21.3 MHz | ss_hot |
+| hd3 (stretch) | at most -50 dBc | -68.4 dBc | -63.1 dBc | ff_hot |
 | model_agreement, eye_model | | | | not built |
 | sequencer_bench, _reset, _setup, _hold, _route | | | | not built |
 
-The step response at tt, from `make step`, is in doc/step_tt.png. The noise figure adds Rf's thermal noise by hand, because the kit's poly resistors make no noise in ngspice's .noise; the deck prints both parts.
+Every figure in the table is extracted in this sense: the channel with its core extracted, or for core_gbw the extracted core alone. None is schematic-only or from a model. In that run startup_samples and kick_off ran at tt only; they now name all five corners. The step response at tt, from `make step`, is in doc/step_tt.png, and the drawn core in doc/core_layout.png. The noise figure adds Rf's thermal noise by hand, because the kit's poly resistors make no noise in ngspice's .noise, and the deck prints both parts. ngspice also drops res_xhigh_po's temperature coefficients, so every deck sets them again on Rf's body sources (benches/rf_temperature.spice).
 
-Known limitations of this cut:
+CROSSED_PLACEHOLDER
 
-- The smallest vds minus vdsat of the OTA is 65 mV on mismatch sample 1 at ss_cold in the step bench, and 85 mV without mismatch, so headroom at the ss corners is thin.
+MONTECARLO_PLACEHOLDER
 
-- Starting at full supply from the dead state (outputs and summing nodes at 0 V), the deadstart bench leaves 29.5 mV of common-mode error at ss_cold and 37.3 mV at ss_hot after 20 us, against the 20 mV of the startup row, because the summing nodes' common mode needs several R_rst (Cin + Cf) time constants of about 2.5 us and the bench's power-up reset lasts 4 us. From a supply ramp (the powerup bench) the error is 9.4 mV at most.
-- ngspice drops res_xhigh_po's temperature coefficient, so Rf is the same at -40 and 85 C in simulation. By hand the settled corner reaches about 4.6 kHz at ff_hot.
+Known limitations:
+
+- The output common mode is vdd/2 (0.81 to 0.99 V), not the 0.9 V that the specification names, because it keeps the input pair in saturation at 1.62 V. The test-mode error is therefore also held with each output driven to 0.9 V.
+- The CMFB's 35 uS of transconductance, kept low for the common-mode loop's margin, turns each 1% of current mismatch between the first-stage loads and the tail into about 6 mV of output common-mode error. Three samples a corner stay under 10 mV; no larger statistics of it are run.
+- The smallest vds minus vdsat of the OTA comes from `make headroom` (the headroom bench with --schematic), because device quantities are not available in the extracted core.
 - Every open item is listed in signoff/pending, which CI prints.
 
 Design failures met on the way are in doc/failures.md and the review findings with their coverage are in doc/design_review.rst.
@@ -71,7 +80,7 @@ make step
 make check
 ```
 
-`make check` runs what CI runs: the project's own tests, `signoff run` on every configuration in signoff/, and the dead-start bench at every corner. `.ci/run` installs the Python packages and calls it.
+`make check` runs what CI runs: the layout of the core, the project's own tests, and `signoff run` on every configuration in signoff/. `.ci/run` installs the Python packages and calls it.
 
 `make layout` draws the core (the OTA and both reset switches) with layout/core.py into build/gds/core.gds, placing devices that the kit's Magic procedures draw; `signoff run signoff/core.toml` checks its DRC, LVS and extraction and its gain-bandwidth row at the five corners, and `make plot` redraws doc/core_layout.png with KLayout.
 
@@ -83,16 +92,18 @@ Other targets: `make gmid` writes the gm/ID tables to build/gmid (one CSV a devi
 
 | Block | File | Contents |
 |---|---|---|
-| bias | spice/bias.spice | NMOS reference diode with its cascode on vcm, PMOS reference, cascode gates, and vcm = vdd/2 from two 300 kohm res_high_po |
-| ota | spice/ota.spice | Two-stage fully differential OTA: nfet_01v8_lvt pair at 40 uA, pfet_01v8_lvt second stage at 50 uA a side, 1.8 pF Miller capacitors with 2.1 kohm nulling resistors, CMFB steering 4 of 20 uA of each load, cboost (12 pF a side), start-up device |
+| bias | spice/bias.spice | NMOS reference diode with its cascode on vcm, PMOS reference branch at 40 uA, cascode gates, and vcm = vdd/2 from two 300 kohm res_high_po |
+| ota | spice/ota.spice | Two-stage fully differential OTA: nfet_01v8_lvt pair at 40 uA, pfet_01v8_lvt second stage at 50 uA a side, 1.8 pF Miller capacitors with 2.1 kohm nulling resistors, CMFB steering 4 of 20 uA of each load, cboost (eight 1.49 pF units a side), start-up device |
 | reset_switch | spice/reset_switch.spice | 40 kohm of res_high_po in series with an LVT transmission gate, half-size dummies on the summing node |
-| switch_driver | spice/switch_driver.spice | Matched phases ph, phb and the dummy phases from reset |
-| core | spice/core.spice | ota, two reset_switch and the switch_driver |
+| core | spice/core.spice, layout/core.py | ota and two reset_switch, the drawn leaf. Its OTA outputs and the switches' far ends are separate pins, joined at the channel level |
+| switch_driver | spice/switch_driver.spice | Phases ph, phb and the dummy phases from reset, an inverter and an always-on pass gate with no latch between them |
 | hp_network | spice/hp_network.spice | Cin as ten 5 pF MIM units a side, Cf one unit, Rf as 12 segments of 120 um of res_xhigh_po at 0.35 um |
-| test_mux | spice/test_mux.spice | LVT transmission gates for the test input and output |
+| test_mux | spice/test_mux.spice | LVT transmission gates for the test input and output, the output PMOS sized to carry 0.9 V at ss_cold |
 | seq_buffers | spice/seq_buffers.spice | sky130_fd_sc_hd__buf_2 cells between the sequencer and the analog blocks |
 | rishold | spice/rishold.spice | The channel, which the benches include |
-| sequencer | rtl/rishold_seq.sv | Reset timing from the strobe, and test_out_en |
+| sequencer | rtl/rishold_seq.sv | Power-up reset, reset timing from the strobe, and test_out_en |
+
+The core is 161.8 by 369.7 um. Its input pair and CMFB pair are common-centroid over two rows, the first-stage loads are cross-coupled over two rows, the reset gates of both sides and their dummies are interleaved in one row, and the Miller, cboost and sense capacitors form a MIM block above the transistors. layout/core.py places devices that the kit's Magic procedures draw and wires them on met2 channels and a met3 bus. stage1p, stage1n and kick are labelled in its top cell, so that the benches can probe them in the extraction.
 
 ## Ports
 
@@ -112,22 +123,24 @@ Other targets: `make gmid` writes the gm/ID tables to build/gmid (one CSV a devi
 
 ## Operation
 
-After rst_n the sequencer holds reset until the first strobe has been counted out, so the channel powers up in unity feedback. Each rising edge of cw_on, after a two-flop synchroniser, starts a count of reset_cycles + 1 clock periods and asserts reset, and a new edge restarts the count. test_out_en is test and not reset, registered, so the test-out gates and cboost are connected only while the channel is released. The tester selects the mode first and then strobes cw_on.
+After rst_n the sequencer holds reset for 256 clock periods (16 us) whatever the strobe does, and then until the first strobe has been counted out, so the channel powers up in unity feedback and the summing nodes' common mode has time to follow the outputs through the reset path. Each rising edge of cw_on, after a two-flop synchroniser, starts a count of reset_cycles + 1 clock periods and asserts reset, and a new edge restarts the count. test_out_en is test and not reset, registered, so the test-out gates and cboost are connected only while the channel is released. The tester selects the mode first and then strobes cw_on.
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| step | whole channel, 300 mV step on the second strobe at 6 us, run to 21 us | residual_in_mv, with reset_gate_kohm, headroom_reset_mv, headroom_settled_mv, vocm_v |
-| function | step, then 640 kbps FM0 of 5 mVpp from 10.5 us | bit_errors over the half-bits from 21 us |
-| ac | released, .ac | lf_corner_khz, hf_corner_mhz, with vocm_v and headroom_mv |
+| step | whole channel, power-up reset to 16.2 us, 300 mV step on the second strobe at 18 us, run to 33 us | residual_in_mv, with vocm_v, kick_max_v and kick_settled_v |
+| function | step, then 640 kbps FM0 of 5 mVpp from 22.5 us | bit_errors over the half-bits from 33 us |
+| ac | released, .ac | lf_corner_khz, hf_corner_mhz, with vocm_v |
 | noise | released, .noise at 100 kHz | vn_in_nv, with the transistors' part and Rf's |
-| offset | reset and release with no step | vout_os_mv |
-| testmode | test mode through a reset and release | dc_error_mv, with the gate resistances |
-| powerup | 2 us supply ramp from every node at 0 V, then idle | idd_ma, cm_error_mv |
-| deadstart | full supply from the dead state | cm_error_dead_mv (no row holds it yet) |
-| stability | Tian probes at the OTA outputs in five loop states | pm_reset_deg, pm_settled_deg, pm_cm_deg, pm_test_deg |
+| offset | power-up reset and release with no step | vout_os_mv |
+| testmode | test mode through a reset and release, then each output in turn at 0.9 V | dc_error_mv, dc_error_09v_mv, with the gate resistances |
+| powerup | 2 us supply ramp from every node at 0 V, then idle | idd_ma, cm_error_mv, kick_idle_v |
+| deadstart | full supply with the outputs and summing nodes at 0 V | cm_error_dead_mv |
+| stability | Tian probes between the core's OTA outputs and the channel, in five loop states | pm_reset_deg, pm_settled_deg, pm_cm_deg, pm_test_deg |
 | hd3 | 100 kHz tone, 400 mVpp at the output | hd3_dbc |
-| seq_demo | sequencer and kit buffers alone | release and enable times |
+| headroom | reset and released operating points, schematic only (`make headroom`) | headroom_reset_mv, headroom_settled_mv, reset_gate_kohm |
+| seq_demo | sequencer and kit buffers alone, no row | power-up reset, release and enable times |
+| core_gbw | the core alone, open loop with 7 pF a side (signoff/core.toml) | gbw_mhz |
 
 The transient decks run the sequencer in Icarus through d_cosim, from build/rtl/rishold_seq.vvp, and drive the channel through the kit buffers. The .ac, .noise and stability decks hold the sequencer's outputs at each state with sources, because those analyses have no clock. benches/measure.py computes the figures from the vectors that the decks write, and tests/ holds its tests and those of the gm/ID extraction.
