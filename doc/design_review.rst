@@ -156,8 +156,8 @@ sf_cold.
        Releasing the first reset at 8.7 us still left 17 to 23 mV, at 12.7 us 1 to 6 mV
        (``signoff sim`` runs of the dead-start deck at ss_cold, ss_hot and sf_cold). The
        benches' CW-on strobe moved from 6 to 18 us with it.
-     - dead_start row (at most 20 mV, every corner): 0.51 to 2.51 mV. Crossings: ``make
-       crossed`` (README).
+     - dead_start row (at most 20 mV, every corner): 0.51 to 2.51 mV. ``make crossed``: at
+       most 4.6 mV over fifteen crossings (fs, 1.98 V, 85 C).
      - Closed
    * - R13
      - The step and ac decks saved device quantities inside the core and the dead-start deck
@@ -179,7 +179,10 @@ sf_cold.
      - Moderate
      - ``make crossed`` runs step (two samples), function, powerup, deadstart, testmode, ac and
        stability at fifteen crossings and writes a table.
-     - The README gives the table and its command, misses too.
+     - ``make crossed JOBS=8``: all 225 row figures met at the fifteen crossings, with the core
+       extracted. The README gives the worst of each row and the command. The same target
+       found a false operating point in the ac deck at fs, 1.98 V, 85 C, mended with a
+       starting guess (doc/failures.md).
      - Closed
    * - R15
      - vcm is vdd/2, 0.81 to 0.99 V, while the test-mode row is specified at 0.9 V. At 0.9 V on
@@ -218,9 +221,12 @@ sf_cold.
        times the area. kick is printed by the step and powerup decks, and the powerup bench
        runs three samples in rows startup_samples and kick_off.
      - kick_off (at most 0.3 V): 0.086 to 0.116 V. startup_samples (at most 20 mV): 2.8 to
-       9.8 mV. step: kick_settled_v 0.065 to 0.129 V on every sample; kick_max_v reaches
-       0.97 V only while the step rails the outputs, before the reset path closes.
-     - Closed on the samples. Statistics beyond three samples are not run
+       9.8 mV, both at tt in that run and now held at the five corners. ``make crossed``: at
+       most 0.139 V and 11.6 mV over fifteen crossings, fs and sf among them, on two samples.
+       step: kick_settled_v 0.065 to 0.129 V on every sample; kick_max_v reaches 0.97 V only
+       while the step rails the outputs, before the reset path closes.
+     - Closed. On 100 samples at tt (``make montecarlo CORNER=tt``, seed 2), kick_settled_v
+       stayed at or below 0.266 V
    * - S3
      - The decks found reset's release at 0.9 V, 56% of the supply at 1.62 V.
      - Minor

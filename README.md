@@ -50,15 +50,43 @@ The figures below are from `signoff run signoff/rishold.toml` on commit b2c6a52 
 
 Every figure in the table is extracted in this sense: the channel with its core extracted, or for core_gbw the extracted core alone. None is schematic-only or from a model. In that run startup_samples and kick_off ran at tt only; they now name all five corners. The step response at tt, from `make step`, is in doc/step_tt.png, and the drawn core in doc/core_layout.png. The noise figure adds Rf's thermal noise by hand, because the kit's poly resistors make no noise in ngspice's .noise, and the deck prints both parts. ngspice also drops res_xhigh_po's temperature coefficients, so every deck sets them again on Rf's body sources (benches/rf_temperature.spice).
 
-CROSSED_PLACEHOLDER
+### Corner crossings
 
-MONTECARLO_PLACEHOLDER
+`make crossed JOBS=8` ran step (two mismatch samples), function, powerup (two samples), deadstart, testmode, ac and stability once at fifteen crossings of the specification's ranges, with the core extracted: sf and fs at 1.62 and 1.98 V and at -40 and 85 C (res and cap high at 1.62 V, low at 1.98 V), ff at 1.62 V and 85 C, ss at 1.98 V at both temperatures, ss at 1.62 V with res and cap low, and ff at 1.98 V with res and cap high. Every one of the 225 row figures was met. The step, testmode and ac runs are from commit dcdf1fc, the others from the same target on commit b2c6a52, whose benches and circuits for them are unchanged. Its table is build/crossed/table.md; the worst figures were:
+
+| Row | Limit | Worst over the crossings | Where |
+|---|---|---|---|
+| residual | at most 1 mV | 0.036 mV | fs, 1.98 V, 85 C |
+| function | 0 | 0 | every crossing |
+| startup, startup_samples | at most 20 mV | 4.6, 11.6 mV | fs 1.98 V 85 C, ss 1.62 V -40 C res low |
+| kick_off | at most 0.3 V | 0.139 V | ss, 1.98 V, -40 C |
+| dead_start | at most 20 mV | 4.6 mV | fs, 1.98 V, 85 C |
+| test_dc_error, test_dc_error_09v | at most 0.5 mV | 0.065, 0.249 mV | ss 1.62 V -40 C res low, sf 1.62 V -40 C |
+| lf_corner | at most 5 kHz | 4.55 kHz | sf, 1.98 V, 85 C |
+| hf_corner | at least 1.5 MHz | 1.89 MHz | sf, 1.62 V, 85 C |
+| pm_reset, pm_settled | at least 50 deg | 63.6, 83.0 deg | fs, 1.98 V, 85 C |
+| pm_cm | at least 50 deg | 55.2 deg | fs, 1.98 V, -40 C |
+| pm_test | at least 45 deg | 56.2 deg | fs, 1.98 V, 85 C |
+
+Before the repairs, the same crossings showed the switch driver's latch holding the channel out of reset at sf, 1.62 V, -40 C, and dead-start errors of 25 to 91 mV. In this run the ac deck first found a false operating point at fs, 1.98 V, 85 C (outputs at 2.8 V), and the decks with no transient now start Newton from vdd/2 on the loop's nodes.
+
+### Mismatch
+
+`make montecarlo CORNER=tt CORES=8` ran the offset and step benches on 100 mismatch samples with seed 2 (samples other than the locked rows' three and thirty) at tt, and `signoff sim signoff/rishold.toml step --samples 100 --seed 2 --corner ff_hot`, summarised by scripts/montecarlo.py, ran the residual at ff_hot, its worst corner in the sign-off run. Both were on commit dcdf1fc with the core extracted.
+
+| Row | Corner | Mean | Sigma | abs(mean) + 3 sigma | Worst sample | Limit |
+|---|---|---|---|---|---|---|
+| residual | tt | 0.105 mV | 0.077 mV | 0.336 mV | 0.329 mV | at most 1 mV |
+| residual | ff_hot | MCFF_MEAN | MCFF_SIGMA | MCFF_BOUND | MCFF_WORST | at most 1 mV |
+| offset | tt | 0.18 mV | 1.30 mV | 4.07 mV | -3.30 mV | within 10 mV |
+
+On the same 100 samples at tt, kick_settled_v (the start-up device's gate once the step has been taken) stayed at or below 0.266 V, and the output common mode at 33 us ranged from 0.884 to 0.920 V. The other corners' residuals were not run on 100 samples.
 
 Known limitations:
 
 - The output common mode is vdd/2 (0.81 to 0.99 V), not the 0.9 V that the specification names, because it keeps the input pair in saturation at 1.62 V. The test-mode error is therefore also held with each output driven to 0.9 V.
 - The CMFB's 35 uS of transconductance, kept low for the common-mode loop's margin, turns each 1% of current mismatch between the first-stage loads and the tail into about 6 mV of output common-mode error. Three samples a corner stay under 10 mV; no larger statistics of it are run.
-- The smallest vds minus vdsat of the OTA comes from `make headroom` (the headroom bench with --schematic), because device quantities are not available in the extracted core.
+- Device quantities are not available in the extracted core, so the OTA's headroom comes from `make headroom`, the headroom bench on the schematic without mismatch. On commit dcdf1fc its smallest vds minus vdsat was 84.6 mV at ss_cold and 160 mV at ff_hot, in reset and settled alike, and the reset gate read 0.65 (ff_hot) to 2.39 kohm (ss_cold). Headroom at the ss corners stays thin.
 - Every open item is listed in signoff/pending, which CI prints.
 
 Design failures met on the way are in doc/failures.md and the review findings with their coverage are in doc/design_review.rst.
