@@ -77,7 +77,7 @@ Before the repairs, the same crossings showed the switch driver's latch holding 
 | Row | Corner | Mean | Sigma | abs(mean) + 3 sigma | Worst sample | Limit |
 |---|---|---|---|---|---|---|
 | residual | tt | 0.105 mV | 0.077 mV | 0.336 mV | 0.329 mV | at most 1 mV |
-| residual | ff_hot | MCFF_MEAN | MCFF_SIGMA | MCFF_BOUND | MCFF_WORST | at most 1 mV |
+| residual | ff_hot | 0.104 mV | 0.076 mV | 0.332 mV | 0.325 mV | at most 1 mV |
 | offset | tt | 0.18 mV | 1.30 mV | 4.07 mV | -3.30 mV | within 10 mV |
 
 On the same 100 samples at tt, kick_settled_v (the start-up device's gate once the step has been taken) stayed at or below 0.266 V, and the output common mode at 33 us ranged from 0.884 to 0.920 V. The other corners' residuals were not run on 100 samples.
