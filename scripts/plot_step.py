@@ -32,9 +32,9 @@ def main():
         full.plot(time_us, table["vdiff"], lw=0.8, label=label)
         zoom.plot(time_us, table["vdiff"] * 1e3, lw=0.8)
         print(f"{path.parent.name}: residual_in_mv = {residual:.4g}")
-    full.set(xlabel="time (us)", ylabel="outp - outn (V)", title="300 mV step at CW-on (6 us)")
+    full.set(xlabel="time (us)", ylabel="outp - outn (V)", title="300 mV step at CW-on (18 us)")
     full.legend(fontsize=7)
-    zoom.set(xlabel="time (us)", ylabel="outp - outn (mV)", title="after release", xlim=(10, 21),
+    zoom.set(xlabel="time (us)", ylabel="outp - outn (mV)", title="after release", xlim=(21, 33),
              ylim=(-20, 20))
     for axes in (full, zoom):
         axes.grid(alpha=0.3)
