@@ -221,7 +221,8 @@ sf_cold.
        times the area. kick is printed by the step and powerup decks, and the powerup bench
        runs three samples in rows startup_samples and kick_off.
      - kick_off (at most 0.3 V): 0.086 to 0.116 V. startup_samples (at most 20 mV): 2.8 to
-       9.8 mV, both at tt in that run and now held at the five corners. ``make crossed``: at
+       9.8 mV, both at tt in that run. At the five corners (``.ci/run`` on a clean clone of
+       07f07b8): 0.065 to 0.129 V and 2.8 to 11.2 mV. ``make crossed``: at
        most 0.139 V and 11.6 mV over fifteen crossings, fs and sf among them, on two samples.
        step: kick_settled_v 0.065 to 0.129 V on every sample; kick_max_v reaches 0.97 V only
        while the step rails the outputs, before the reset path closes.

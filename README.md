@@ -21,7 +21,7 @@ Every analog block is at transistor level and the sequencer is SystemVerilog. Th
 
 ## Results
 
-The figures below are from `signoff run signoff/rishold.toml` on commit b2c6a52 (its spec/table.md and spec/values.csv), with the core extracted (C only) and the other blocks as schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and sf_cold (sf, 1.62 V, -40 C, res and cap high), with three fixed mismatch samples a corner for the residual and 30 at tt for the offset. The run ended with SIGNOFF OPEN: every transistor row is met, and the rows of the model and of the sequencer's bench and flow are pending because those parts are not built. `signoff run signoff/core.toml` on commit f45bb4b, whose core is the same, gave SIGNOFF PASS (DRC, LVS, extraction and the core's gain-bandwidth row).
+The figures below are from `signoff run signoff/rishold.toml` in `.ci/run` on a clean clone of commit 07f07b8 with an empty HOME (its spec/table.md and spec/values.csv; the rows that commit b2c6a52 also ran gave the same figures), with the core extracted (C only) and the other blocks as schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and sf_cold (sf, 1.62 V, -40 C, res and cap high), with three fixed mismatch samples a corner for the residual and 30 at tt for the offset. CI took 466 s of wall time on 8 cores, and the longest single run was the function bench, about 80 s a corner. The run ended with SIGNOFF OPEN: every transistor row is met, and the rows of the model and of the sequencer's bench and flow are pending because those parts are not built. `signoff run signoff/core.toml` in the same run gave SIGNOFF PASS (DRC, LVS, extraction and the core's gain-bandwidth row).
 
 | Row | Limit | Typical (tt) | Worst | Where |
 |---|---|---|---|---|
@@ -40,15 +40,15 @@ The figures below are from `signoff run signoff/rishold.toml` on commit b2c6a52 
 | pm_cm | at least 50 deg | 59.4 | 57.9 | ff_hot |
 | pm_test | at least 45 deg | 61.3 | 56.3 | ff_hot |
 | startup (cm error 20 us after the ramp) | at most 20 mV | 0.62 mV | 2.53 mV | ff_hot |
-| startup_samples (project row, three samples) | at most 20 mV | 2.8, 9.8, 9.8 mV | 9.8 mV | tt sample 2 |
-| kick_off (project row, start-up gate idle, three samples) | at most 0.3 V | 0.086, 0.116, 0.096 V | 0.116 V | tt sample 2 |
+| startup_samples (project row, three samples) | at most 20 mV | 2.8, 9.8, 9.8 mV | 11.2 mV | ss_cold sample 3 |
+| kick_off (project row, start-up gate idle, three samples) | at most 0.3 V | 0.086, 0.116, 0.096 V | 0.129 V | ff_hot sample 2 |
 | dead_start (project row, from 0 V at full supply) | at most 20 mV | 0.51 mV | 2.51 mV | ff_hot |
 | core_gbw (signoff/core.toml, core alone, 7 pF a side) | at least 17 MHz | 26.7 MHz | 21.3 MHz | ss_hot |
 | hd3 (stretch) | at most -50 dBc | -68.4 dBc | -63.1 dBc | ff_hot |
 | model_agreement, eye_model | | | | not built |
 | sequencer_bench, _reset, _setup, _hold, _route | | | | not built |
 
-Every figure in the table is extracted in this sense: the channel with its core extracted, or for core_gbw the extracted core alone. None is schematic-only or from a model. In that run startup_samples and kick_off ran at tt only; they now name all five corners. The step response at tt, from `make step`, is in doc/step_tt.png, and the drawn core in doc/core_layout.png. The noise figure adds Rf's thermal noise by hand, because the kit's poly resistors make no noise in ngspice's .noise, and the deck prints both parts. ngspice also drops res_xhigh_po's temperature coefficients, so every deck sets them again on Rf's body sources (benches/rf_temperature.spice).
+Every figure in the table is extracted in this sense: the channel with its core extracted, or for core_gbw the extracted core alone. None is schematic-only or from a model. The step response at tt, from `make step`, is in doc/step_tt.png, and the drawn core in doc/core_layout.png. The noise figure adds Rf's thermal noise by hand, because the kit's poly resistors make no noise in ngspice's .noise, and the deck prints both parts. ngspice also drops res_xhigh_po's temperature coefficients, so every deck sets them again on Rf's body sources (benches/rf_temperature.spice).
 
 ### Corner crossings
 
