@@ -216,10 +216,11 @@ sf_cold.
      - Moderate
      - Both currents are ratios of the same bench current, so process skew cancels. Mismatch
        does not: on three samples at tt the output common mode sat 15 to 22 mV low and kick
-       reached 0.38 V (schematic). The CMFB's 35 uS turns each 1% between the loads' and the
-       tail's currents into about 6 mV, and the PMOS reference branch now runs at 40 uA on four
-       times the area. kick is printed by the step and powerup decks, and the powerup bench
-       runs three samples in rows startup_samples and kick_off.
+       reached 0.38 V (schematic). By a hand estimate from the kit's mismatch coefficients,
+       the CMFB's 35 uS turns each 1% between the loads' and the tail's currents into about
+       6 mV, so the PMOS reference branch now runs at 40 uA on four times the area. kick is
+       printed by the step and powerup decks, and the powerup bench runs three samples in
+       rows startup_samples and kick_off.
      - kick_off (at most 0.3 V): 0.086 to 0.116 V. startup_samples (at most 20 mV): 2.8 to
        9.8 mV, both at tt in that run. At the five corners (``.ci/run`` on a clean clone of
        07f07b8): 0.065 to 0.129 V and 2.8 to 11.2 mV. ``make crossed``: at

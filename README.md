@@ -85,7 +85,7 @@ On the same 100 samples at tt, kick_settled_v (the start-up device's gate once t
 Known limitations:
 
 - The output common mode is vdd/2 (0.81 to 0.99 V), not the 0.9 V that the specification names, because it keeps the input pair in saturation at 1.62 V. The test-mode error is therefore also held with each output driven to 0.9 V.
-- The CMFB's 35 uS of transconductance, kept low for the common-mode loop's margin, turns each 1% of current mismatch between the first-stage loads and the tail into about 6 mV of output common-mode error. Three samples at each of the five corners stay at or under 11.2 mV against 20 mV, but no larger statistics of the power-up bench are run.
+- The CMFB's 35 uS of transconductance, kept low for the common-mode loop's margin, turns each 1% of current mismatch between the first-stage loads and the tail into about 6 mV of output common-mode error, by a hand estimate. Three samples at each of the five corners stay at or under 11.2 mV against 20 mV, but no larger statistics of the power-up bench are run.
 - Device quantities are not available in the extracted core, so the OTA's headroom comes from `make headroom`, the headroom bench on the schematic without mismatch. On commit dcdf1fc its smallest vds minus vdsat was 84.6 mV at ss_cold and 160 mV at ff_hot, in reset and settled alike, and the reset gate read 0.65 (ff_hot) to 2.39 kohm (ss_cold). Headroom at the ss corners stays thin.
 - Every open item is listed in signoff/pending, which CI prints.
 

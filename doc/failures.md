@@ -44,7 +44,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Test-out error at 0.9 V.** With an output driven to 0.9 V at ss_cold the test-out gate's NMOS is near off (0.72 V of gate drive with 0.9 V of source-to-bulk bias) and the 40 um PMOS carried the level alone, about 1 kohm, so the pad read 0.87 mV low against 0.5 mV. The PMOS is now 240 um, and the error is 0.28 mV there.
 - **False operating point in the ac deck at a crossing.** At fs, 1.98 V, 85 C the ac deck's first point put the outputs at 2.8 V, with Rf's inner nodes far off, and the pass band never crossed -3 dB. The decks with no transient (ac, noise, headroom) now give Newton a starting guess of vdd/2 on the loop's nodes (benches/op_start.spice), and the crossing reads 4.54 kHz and 2.63 MHz.
 - **A threshold of 0.9 V on the release measures.** The decks found reset's release at 0.9 V, 56% of the supply at 1.62 V. They now use vdd/2.
-- **Output common mode low on mismatch samples.** With the powerup bench on three samples at tt the output common mode sat 15 to 22 mV below vcm and kick reached 0.38 V, while the nominal run read 0.7 mV. The CMFB's 35 uS turns each 1% between the loads' current and half the tail's into about 6 mV, and the small PMOS reference branch (10 uA on 32 um2) was the largest single contributor. That branch now runs at 40 uA on four times the area, and the three samples read 6 to 15 mV on the schematic and 2.8 to 9.8 mV with the core extracted.
+- **Output common mode low on mismatch samples.** With the powerup bench on three samples at tt the output common mode sat 15 to 22 mV below vcm and kick reached 0.38 V, while the nominal run read 0.7 mV. By a hand estimate from the kit's mismatch coefficients, the CMFB's 35 uS turns each 1% between the loads' current and half the tail's into about 6 mV, and the small PMOS reference branch (10 uA on 32 um2) was the largest single contributor. That branch now runs at 40 uA on four times the area, and the three samples read 6 to 15 mV on the schematic and 2.8 to 9.8 mV with the core extracted.
 
 ## Layout
 
