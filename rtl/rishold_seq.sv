@@ -12,6 +12,8 @@ module rishold_seq (
   timeunit 1ns;
   timeprecision 1ps;
 
+  logic [1:0] release_sync;
+  logic       run_n;         // rst_n, released on the clock
   logic [1:0] strobe_sync;
   logic       strobe_last;
   logic       strobe_rise;
@@ -22,9 +24,21 @@ module rishold_seq (
   logic [6:0] remaining;
   logic       reset_next;
 
-  // STROBE SYNCHRONISER
+  // RESET SYNCHRONISER
+  // rst_n asserts at once and is released two clock edges later, so that no flop
+  // leaves reset on an edge that its release straddles.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+    if (!rst_n)
+      release_sync <= 2'b00;
+    else
+      release_sync <= {release_sync[0], 1'b1};
+  end
+
+  assign run_n = release_sync[1];
+
+  // STROBE SYNCHRONISER
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
       strobe_sync <= 2'b00;
       strobe_last <= 1'b0;
     end else begin
@@ -40,8 +54,8 @@ module rishold_seq (
   // From a dead start the summing nodes' common mode charges through the reset
   // path with a time constant near 3 us, and a shorter first reset leaves the
   // input pair starved.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
       powerup_count <= 8'd0;
       powerup_done  <= 1'b0;
     end else if (!powerup_done) begin
@@ -55,8 +69,8 @@ module rishold_seq (
   // strobe has been counted out (waiting).
   assign reset_next = !powerup_done || waiting || strobe_rise || (counting && remaining != 7'd0);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
       waiting   <= 1'b1;
       counting  <= 1'b0;
       remaining <= 7'd0;
@@ -79,8 +93,8 @@ module rishold_seq (
   // TEST OUTPUT ENABLE
   // Clear the enable on the edge that asserts reset and set it one period
   // after release, so that every reset runs without the test pads.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n)
       test_out_en <= 1'b0;
     else
       test_out_en <= test && !reset && !reset_next;
