@@ -67,7 +67,9 @@ module rishold_seq (
   // RESET COUNT
   // After rst_n the channel also stays in unity feedback until the first
   // strobe has been counted out (waiting).
-  assign reset_next = !powerup_done || waiting || strobe_rise || (counting && remaining != 7'd0);
+  // waiting yields to the count, so the first count after power-up ends on time
+  assign reset_next = !powerup_done || (waiting && !counting) || strobe_rise ||
+                      (counting && remaining != 7'd0);
 
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
