@@ -2,7 +2,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all gmid rtl layout plot test signoff check step headroom crossed montecarlo clean
+.PHONY: all gmid rtl seq-bench layout plot test signoff check step headroom crossed montecarlo clean
 
 all: gmid rtl layout
 
@@ -20,6 +20,11 @@ rtl: $(SEQ_VVP)
 $(SEQ_VVP): $(SEQ_SOURCES)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s rishold_seq_cosim -o $@ $(SEQ_SOURCES)
+
+# SEQUENCER BENCH
+# the Icarus bench against its reference model, as signoff runs it; the logs go to build/seq_bench
+seq-bench:
+	$(PYTHON) scripts/seq_bench.py --iverilog $(IVERILOG)
 
 # LAYOUT
 # the script regenerates its devices with Magic only when their list changes, so it always runs
