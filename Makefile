@@ -21,6 +21,13 @@ $(SEQ_VVP): $(SEQ_SOURCES)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s rishold_seq_cosim -o $@ $(SEQ_SOURCES)
 
+# SEQUENCER FLOW
+# the stock OpenROAD flow to detailed route in build/seq_flow, timed at its slow and fast corners
+.PHONY: seq-flow
+
+seq-flow:
+	$(PYTHON) flow/seq_flow.py
+
 # LAYOUT
 # the script regenerates its devices with Magic only when their list changes, so it always runs
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
