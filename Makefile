@@ -2,7 +2,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all gmid rtl seq-bench layout plot test signoff check step headroom crossed montecarlo clean
+.PHONY: all gmid rtl seq-bench seq-flow layout plot test signoff check step headroom crossed montecarlo clean
 
 all: gmid rtl layout
 
@@ -25,6 +25,11 @@ $(SEQ_VVP): $(SEQ_SOURCES)
 # the Icarus bench against its reference model, as signoff runs it; the logs go to build/seq_bench
 seq-bench:
 	$(PYTHON) scripts/seq_bench.py --iverilog $(IVERILOG)
+
+# SEQUENCER FLOW
+# the stock OpenROAD flow to detailed route in build/seq_flow, timed at its slow and fast corners
+seq-flow:
+	$(PYTHON) flow/seq_flow.py
 
 # LAYOUT
 # the script regenerates its devices with Magic only when their list changes, so it always runs
