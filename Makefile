@@ -2,7 +2,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all gmid rtl seq-bench seq-flow layout plot test signoff check step headroom crossed montecarlo clean
+.PHONY: all gmid rtl seq-bench seq-flow model-records layout plot test signoff check step headroom crossed montecarlo clean
 
 all: gmid rtl layout
 
@@ -93,6 +93,14 @@ montecarlo: all
 	  2>&1 | tee $(BUILD)/montecarlo.log
 	$(PYTHON) scripts/montecarlo.py signoff/rishold.toml $(BUILD)/montecarlo $(MONTECARLO_BENCHES) \
 	  --log $(BUILD)/montecarlo.log
+
+# MODEL RECORDS
+# outside CI; the model bench at tt and at ss_hot, whose residual at the short reset is the
+# largest, then the reset-length sweep, the step sizes and the FM0 eye from its parameters
+model-records: all
+	signoff sim signoff/rishold.toml model --corner tt,ss_hot --out $(BUILD)/model
+	$(PYTHON) scripts/model_records.py $(BUILD)/model/spec/model/tt $(BUILD)/model/spec/model/ss_hot \
+	  --plot $(BUILD)/residual_vs_reset.png --eye $(BUILD)/fm0_eye.png | tee $(BUILD)/model_records.log
 
 test:
 	$(PYTHON) -m pytest -q tests

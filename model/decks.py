@@ -1,0 +1,90 @@
+"""Plain ngspice decks of the project, run on the netlist that signoff hands a command bench."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path.cwd()
+BENCHES = ROOT / "benches"
+
+CELL_INCLUDE = re.compile(r"^\.include\s+\.\./spice/(\S+)\.spice\s*$", re.IGNORECASE)
+OTHER_INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def channel_top(folder):
+    """spice/rishold.spice without its includes, since the netlist holds the leaf cells."""
+    lines = (ROOT / "spice" / "rishold.spice").read_text().splitlines()
+    kept = [line for line in lines if not line.lower().startswith(".include")]
+    path = Path(folder) / "rishold_top.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def inlined(path):
+    """An included bench file's lines, with $ROOT replaced, since ngspice expands no variables."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path}: missing")
+    return [f"* {path.name}"] + [line.replace("$ROOT", str(ROOT)) for line in path.read_text().splitlines()]
+
+
+def compose(deck, folder, header, netlist, params=None):
+    """The deck with the corner's header and netlist in place of its cell includes.
+
+    Relative includes are taken from benches/, $ROOT becomes the project's root, and each
+    entry of params replaces the deck's own .param line of that name.
+    """
+    folder = Path(folder)
+    lines = (BENCHES / deck).read_text().splitlines()
+    title, body = lines[0], lines[1:]
+    out = [title, f".include {header}", f".include {netlist}"]
+    params = dict(params or {})
+    for line in body:
+        cell = CELL_INCLUDE.match(line)
+        other = OTHER_INCLUDE.match(line)
+        if cell:
+            if cell.group(1) == "rishold":
+                out.append(f".include {channel_top(folder)}")
+            continue
+        if other:
+            out.extend(inlined(BENCHES / other.group(1)))
+            continue
+        name = re.match(r"^\.param\s+(\w+)\s*=", line, re.IGNORECASE)
+        if name and name.group(1) in params:
+            out.append(f".param {name.group(1)} = {params.pop(name.group(1))}")
+            continue
+        out.append(line.replace("$ROOT", str(ROOT)))
+    if params:
+        raise SimulationError(f"{deck}: no .param line for {', '.join(params)}")
+    path = folder / "run.sp"
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+def run(deck, folder, header, netlist, params=None, tag=None):
+    """Run one deck in a folder of its own and return that folder and the log's text."""
+    folder = Path(folder) / (tag or Path(deck).stem)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = compose(deck, folder, header, netlist, params)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
+        raise SimulationError(f"{deck}: ngspice failed, see {folder / 'run.log'}")
+    return folder, log
+
+
+def printed(log, name):
+    """A value that the deck printed as 'name = number'."""
+    match = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
+    if not match:
+        raise SimulationError(f"the log prints no {name}")
+    try:
+        return float(match[-1])
+    except ValueError:
+        raise SimulationError(f"{name} = {match[-1]} is not a number") from None

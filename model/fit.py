@@ -1,0 +1,151 @@
+"""Parameters of the Rishold model, taken from block simulations."""
+
+import math
+from dataclasses import replace
+
+import numpy as np
+from scipy.optimize import least_squares
+
+import rishold_model as model
+
+
+class FitError(ValueError):
+    pass
+
+
+# WAVEFORMS
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise FitError(f"{path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise FitError(f"{path}: fewer than two rows")
+    header = [name.lower() for name in lines[0].split()]
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise FitError(f"{path}: unparsed line ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise FitError(f"{path}: expected {len(header)} columns in every row")
+    if not np.all(np.isfinite(data)):
+        raise FitError(f"{path}: non-finite value")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise FitError(f"{path}: no column {', '.join(missing)}")
+    return {name: data[:, header.index(name)] for name in names}
+
+
+def crossings(time, values, level, rising):
+    """Interpolated instants at which the waveform crosses the level in one direction."""
+    time = np.asarray(time, dtype=float)
+    above = np.asarray(values, dtype=float) > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    first, second = values[index], values[index + 1]
+    return time[index] + (level - first) / (second - first) * (time[index + 1] - time[index])
+
+
+def mean_between(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise FitError(f"fewer than three points between {start:g} and {stop:g} s")
+    return float(np.mean(values[inside]))
+
+
+# OFFSET AND INJECTION
+
+def fit_decay(time, values, release, start, stop, tau):
+    """Fit v(t) = a + b exp(-(t - release) / tau) between start and stop, tau known.
+
+    Returns (a, b): the level that the decay tends to and the step at release.
+    """
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise FitError(f"decay: fewer than ten points between {start:g} and {stop:g} s")
+    basis = np.column_stack([np.ones(np.count_nonzero(inside)),
+                             np.exp(-(time[inside] - release) / tau)])
+    (level, step), *_ = np.linalg.lstsq(basis, np.asarray(values)[inside], rcond=None)
+    return float(level), float(step)
+
+
+def offset_and_injection(time, vdiff, release, tau, settle=0.4e-6, hold=0.5e-6, span=2.5e-6):
+    """Offset held in reset and the injection step at a release, from the output.
+
+    The offset is the output's mean over the last part of reset. After the loop's fast settling
+    the output decays from offset + injection towards the offset with tau, so the step is
+    extrapolated back to the release.
+    """
+    offset = mean_between(time, vdiff, release - hold, release - 20e-9)
+    _, step = fit_decay(time, np.asarray(vdiff) - offset, release, release + settle,
+                        release + span, tau)
+    return model.Sample(offset=offset, injection=step)
+
+
+# SETTLING
+
+FITTED = ("cx", "r_reset", "gbw", "slew", "swing", "output_pole")
+SCALE = {"cx": 1e-12, "r_reset": 1e4, "gbw": 1e7, "slew": 1e7, "swing": 1.0, "output_pole": 1e7}
+LOWER = {"cx": 0.0, "r_reset": 5e3, "gbw": 2e6, "slew": 1e6, "swing": 0.3, "output_pole": 1e6}
+UPPER = {"cx": 20e-12, "r_reset": 200e3, "gbw": 200e6, "slew": 200e6, "swing": 4.0,
+         "output_pole": 100e6}
+
+
+def fit_settling(loop, time, vdiff, vsum, step, step_start, step_edge, window, sample,
+                 start, stop, points=600):
+    """Loop parameters that make the model follow a block run through the step and the release.
+
+    The run starts released from a known state at start. A first pass fits the output and the
+    summing node over the whole run. A second adds, with relative weights because they decide
+    the residual, the output that the summing node's charge would leave,
+    v_out + (Cin + Cf + Cx) / Cf v_sum, over the last part of reset, and the output after the
+    release. Cin, Cf and Rf stay as measured; the others are fitted, starting from loop's.
+    """
+    grid = np.linspace(start, stop, points)
+    output = np.interp(grid, time, vdiff)
+    summing = np.interp(grid, time, vsum)
+    initial = [summing[0], output[0], output[0]]
+    kicks = [(window.open, sample.injection)]
+    tail = (grid > window.close + 0.3e-6) & (grid < window.open)
+    released = grid > window.open + 0.3e-6
+    if np.count_nonzero(tail) < 10 or np.count_nonzero(released) < 10:
+        raise FitError("settling fit: the run holds too little of the reset's tail or of the release")
+
+    def trial(vector):
+        values = {name: value * SCALE[name] for name, value in zip(FITTED, vector)}
+        return replace(loop, **values)
+
+    def residuals(vector, weighted):
+        candidate = trial(vector)
+        out, summed = model.simulate(candidate, grid, step, step_start, step_edge, [window],
+                                     offset=sample.offset, kicks=kicks, initial=initial)
+        trajectory = [(out - output) / 20e-3, (summed - summing) / 2e-3]
+        if not weighted:
+            return np.concatenate(trajectory)
+        ratio = (candidate.cin + candidate.cf + candidate.cx) / candidate.cf
+        charge, charge_seen = out + ratio * summed, output + ratio * summing
+        return np.concatenate([
+            0.3 * trajectory[0], 0.3 * trajectory[1],
+            0.5 * (charge - charge_seen)[tail] / (0.03 * np.abs(charge_seen[tail]) + 1e-3),
+            (out - output)[released] / (0.02 * np.abs(output[released]) + 0.2e-3)])
+
+    # the large-signal trajectory first, then the tail and the release with their weights
+    vector = np.array([getattr(loop, name) / SCALE[name] for name in FITTED])
+    lower = np.array([LOWER[name] / SCALE[name] for name in FITTED])
+    upper = np.array([UPPER[name] / SCALE[name] for name in FITTED])
+    vector = np.clip(vector, lower, upper)
+    for weighted in (False, True):
+        result = least_squares(residuals, vector, args=(weighted,), bounds=(lower, upper),
+                               diff_step=0.01, x_scale="jac", max_nfev=100)
+        if result.status < 0:
+            raise FitError(f"settling fit: {result.message}")
+        vector = result.x
+    fitted = trial(result.x)
+    out, _ = model.simulate(fitted, grid, step, step_start, step_edge, [window],
+                            offset=sample.offset, kicks=kicks, initial=initial)
+    return fitted, float(np.sqrt(np.mean((out - output) ** 2)))

@@ -1,0 +1,274 @@
+"""Behavioural model of the Rishold channel, in differential quantities with per-side capacitors.
+
+The summing node sees the input through Cin, the output through Cf and, in reset, through the
+reset path. The OTA is a Miller integrator of unity-gain frequency GBW with a slew limit, an
+output swing and one output pole. Offset and injection are taken per mismatch sample from the
+channel's own runs and added to the step's settling, which is linear once the loop is released.
+"""
+
+import math
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CHANNEL_GAIN = 10.0     # the benches refer the output to the input by the nominal gain
+
+
+@dataclass(frozen=True)
+class Loop:
+    cin: float          # F, each side
+    cf: float           # F
+    cx: float           # F, summing node to ground
+    rf: float           # ohm
+    r_reset: float      # ohm, reset resistor and gate
+    gbw: float          # Hz, differential output over differential input
+    slew: float         # V/s, differential output
+    swing: float        # V, differential output either way
+    output_pole: float  # Hz
+
+
+@dataclass(frozen=True)
+class Sample:
+    offset: float       # V, differential output held through reset and after it
+    injection: float    # V, differential output step that the release leaves
+
+
+@dataclass(frozen=True)
+class Window:
+    close: float        # s, reset line through vdd/2
+    open: float
+
+
+# SEQUENCER TIMING
+
+def reset_window(strobe, reset_cycles, period, first_edge, close_delay, open_delay):
+    """Reset interval that the sequencer makes from a strobe.
+
+    The first clock edge after the strobe loads the synchroniser, the third loads reset, and
+    reset_cycles + 1 periods later it falls:
+
+        k = ceil((t_strobe - t_edge0) / T)
+        t_close = t_edge0 + (k + 2) T + d_close
+        t_open  = t_edge0 + (k + 3 + reset_cycles) T + d_open
+    """
+    if not 0 <= reset_cycles <= 127:
+        raise ValueError(f"reset_cycles {reset_cycles} lies outside 0 to 127")
+    k = math.ceil((strobe - first_edge) / period)
+    return Window(close=first_edge + (k + 2) * period + close_delay,
+                  open=first_edge + (k + 3 + reset_cycles) * period + open_delay)
+
+
+# SETTLED CHANNEL
+
+def feedback_factor(loop):
+    """beta = Cf / (Cin + Cf + Cx)"""
+    return loop.cf / (loop.cin + loop.cf + loop.cx)
+
+
+def settled_time_constant(loop):
+    """tau = Rf Cf"""
+    return loop.rf * loop.cf
+
+
+def lf_corner(loop):
+    """f_L = 1 / (2 pi Rf Cf)"""
+    return 1 / (2 * math.pi * settled_time_constant(loop))
+
+
+def pass_band(freq, loop):
+    """Differential gain of the settled channel.
+
+        H(s) = -(Cin/Cf) * s tau / (1 + s tau) * 1 / (1 + s / (beta w_u) + s^2 / (beta w_u w_2))
+
+    with tau = Rf Cf, w_u = 2 pi GBW and w_2 the output pole.
+    """
+    s = 2j * math.pi * np.asarray(freq, dtype=float)
+    tau = settled_time_constant(loop)
+    loop_bandwidth = feedback_factor(loop) * 2 * math.pi * loop.gbw
+    pole = 2 * math.pi * loop.output_pole
+    return (-(loop.cin / loop.cf) * s * tau / (1 + s * tau)
+            / (1 + s / loop_bandwidth + s * s / (loop_bandwidth * pole)))
+
+
+def band_edges(loop):
+    """Lower and upper -3 dB frequencies of pass_band, found on a fine logarithmic grid."""
+    freq = np.logspace(1, 9, 16001)
+    magnitude = np.abs(pass_band(freq, loop))
+    level = magnitude.max() / math.sqrt(2)
+    inside = np.nonzero(magnitude >= level)[0]
+    return float(freq[inside[0]]), float(freq[inside[-1]])
+
+
+def input_noise(freq, loop, ota_noise, source_resistance, temperature):
+    """Input-referred noise density of the settled channel, V/rtHz.
+
+        vn^2 = (vn_ota (Cin + Cf + Cx) / Cin)^2 + 4kT R_source + 2 (4kT / Rf) / (2 pi f Cin)^2
+
+    vn_ota is the OTA's own differential input noise and R_source the differential source
+    resistance. Each side's Rf puts its current noise on its summing node.
+    """
+    kt4 = 4 * BOLTZMANN * (temperature + 273.15)
+    ota = ota_noise * (loop.cin + loop.cf + loop.cx) / loop.cin
+    rf = math.sqrt(2 * kt4 / loop.rf) / (2 * math.pi * freq * loop.cin)
+    return math.sqrt(ota ** 2 + kt4 * source_resistance + rf ** 2)
+
+
+# SETTLING IN RESET
+
+def loop_derivatives(loop, slope, resistance, offset_in):
+    """State derivatives of the loop, for state (v_sum, v_out, v_int).
+
+        dv_int/dt = clip(w_u (v_sum - v_os), +-SR), held at +-swing
+        dv_out/dt = (v_int - v_out) w_2
+        (Cin + Cf + Cx) dv_sum/dt = Cin dv_in/dt - Cf dv_out/dt + (-v_out - v_sum) / R
+
+    The output feeds back inverted (Cf joins each summing node to the opposite output). R is
+    the reset path in parallel with Rf in reset, Rf alone once released, and R and dv_in/dt are
+    constant between the edges at which the run is split.
+    """
+    w_u = 2 * math.pi * loop.gbw
+    w_2 = 2 * math.pi * loop.output_pole
+    c_sum = loop.cin + loop.cf + loop.cx
+    drive = loop.cin * slope / c_sum
+    feedback = loop.cf / c_sum
+    leak = 1 / (resistance * c_sum)
+    slew, swing = loop.slew, loop.swing
+
+    def derivatives(v_sum, v_out, v_int):
+        d_int = w_u * (v_sum - offset_in)
+        d_int = slew if d_int > slew else -slew if d_int < -slew else d_int
+        if (v_int >= swing and d_int > 0) or (v_int <= -swing and d_int < 0):
+            d_int = 0.0
+        d_out = (v_int - v_out) * w_2
+        return drive - feedback * d_out - (v_out + v_sum) * leak, d_out, d_int
+    return derivatives
+
+
+def runge_kutta(derivatives, state, first, last, largest):
+    """Fixed-step fourth-order Runge-Kutta from first to last; the instants and the states."""
+    count = max(1, math.ceil((last - first) / largest))
+    h = (last - first) / count
+    a, b, c = state
+    states = [(a, b, c)]
+    for _ in range(count):
+        k1 = derivatives(a, b, c)
+        k2 = derivatives(a + h / 2 * k1[0], b + h / 2 * k1[1], c + h / 2 * k1[2])
+        k3 = derivatives(a + h / 2 * k2[0], b + h / 2 * k2[1], c + h / 2 * k2[2])
+        k4 = derivatives(a + h * k3[0], b + h * k3[1], c + h * k3[2])
+        a += h / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
+        b += h / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
+        c += h / 6 * (k1[2] + 2 * k2[2] + 2 * k3[2] + k4[2])
+        states.append((a, b, c))
+    return first + h * np.arange(count + 1), np.array(states)
+
+
+def max_step(loop, start, windows, step_start):
+    """Step of the integration: fine while the loop moves fast, coarse once it only decays
+    through Rf, and in both well inside the stability limit of the loop's fastest pole."""
+    fastest = 2 * math.pi * max(loop.gbw, loop.output_pole)
+    busy = [(step_start - 1e-6, step_start + 2e-6)]
+    busy += [(w.close - 1e-6, w.open + 1e-6) for w in windows]
+    if any(first <= start < last for first, last in busy):
+        return min(1e-9, 0.2 / fastest)
+    return min(20e-9, 0.5 / (2 * math.pi * loop.output_pole),
+               0.5 / (2 * math.pi * loop.gbw * feedback_factor(loop)))
+
+
+def simulate(loop, times, step, step_start, step_edge, windows, offset=0.0, kicks=(), initial=None):
+    """Output and summing node of the loop at the given times.
+
+    windows are the reset intervals, kicks (time, output step) the injections at release, each
+    put on the summing node as the charge dV Cf. offset is the output offset that reset holds.
+    The run is split at every edge, and at the ends of the fast stretches.
+    """
+    times = np.asarray(times, dtype=float)
+    parallel = 1 / (1 / loop.r_reset + 1 / loop.rf)
+    c_sum = loop.cin + loop.cf + loop.cx
+    kick_at = {time: change * loop.cf / c_sum for time, change in kicks}
+
+    edges = {step_start, step_start + step_edge, step_start - 1e-6, step_start + 2e-6, *kick_at}
+    for window in windows:
+        edges.update((window.close, window.open, window.close - 1e-6, window.open + 1e-6))
+    start, stop = times[0], times[-1]
+    breaks = [start] + sorted(t for t in edges if start < t < stop) + [stop]
+
+    state = tuple(initial) if initial is not None else (-offset, offset, offset)
+    output = np.empty_like(times)
+    summing = np.empty_like(times)
+    for first, last in zip(breaks[:-1], breaks[1:]):
+        if first in kick_at:
+            state = (state[0] + kick_at[first], state[1], state[2])
+        middle = (first + last) / 2
+        closed = any(w.close <= middle < w.open for w in windows)
+        slope = step / step_edge if step_start <= middle < step_start + step_edge else 0.0
+        derivatives = loop_derivatives(loop, slope, parallel if closed else loop.rf, -offset)
+        instants, states = runge_kutta(derivatives, state, first, last,
+                                       max_step(loop, first, windows, step_start))
+        inside = (times >= first) & (times <= last)
+        summing[inside] = np.interp(times[inside], instants, states[:, 0])
+        output[inside] = np.interp(times[inside], instants, states[:, 1])
+        state = tuple(states[-1])
+    return output, summing
+
+
+# RESIDUAL TERMS
+
+def settling_term(loop, step, step_start, step_edge, window, instant):
+    """Output that the step leaves at the instant, from a settled released loop, with no offset
+    and no injection: the summing node's charge when reset opens, decaying through Rf."""
+    output, _ = simulate(loop, [step_start - 50e-9, instant], step, step_start, step_edge, [window])
+    return float(output[-1])
+
+
+def offset_term(sample):
+    """The OTA's offset, held on Cin in reset, stays at the output with a gain of one."""
+    return sample.offset
+
+
+def injection_term(loop, sample, window, instant):
+    """dV = Q_inj / Cf at release, decaying with tau = Rf Cf."""
+    return sample.injection * math.exp(-(instant - window.open) / settled_time_constant(loop))
+
+
+def injected_charge(loop, sample):
+    """Q_inj = dV Cf, the differential charge that the release leaves on the summing nodes,
+    counted positive where it raises outp - outn (the output feeds back inverted)."""
+    return sample.injection * loop.cf
+
+
+def output_at(loop, sample, step, step_start, step_edge, window, instant):
+    """Differential output at the instant: settling, offset and injection added."""
+    return (settling_term(loop, step, step_start, step_edge, window, instant)
+            + offset_term(sample) + injection_term(loop, sample, window, instant))
+
+
+def residual_in(loop, sample, step, step_start, step_edge, window, instant):
+    """Input-referred residual magnitude, V, as the benches refer it."""
+    return abs(output_at(loop, sample, step, step_start, step_edge, window, instant)) / CHANNEL_GAIN
+
+
+# FM0 EYE
+
+def highpass_levels(levels, half_bit, start, amplitude, tau, times):
+    """Settled channel's response, referred to its input, to FM0 half-bit levels that begin at
+    start from a discharged high-pass: each level change of size d decays as d exp(-t / tau)."""
+    times = np.asarray(times, dtype=float)
+    changes = np.diff(np.concatenate([[0.0], np.asarray(levels, dtype=float)])) * amplitude / 2
+    output = np.zeros_like(times)
+    for index, change in enumerate(changes):
+        edge = start + index * half_bit
+        after = times >= edge
+        output[after] += change * np.exp(-(times[after] - edge) / tau)
+    return output
+
+
+def eye_height(values, levels):
+    """Smallest high half-bit less the largest low half-bit, sampled at the half-bit centres."""
+    values = np.asarray(values)
+    levels = np.asarray(levels)
+    high, low = values[levels > 0], values[levels < 0]
+    if high.size == 0 or low.size == 0:
+        raise ValueError("eye: both levels must be present")
+    return float(high.min() - low.max())
+
