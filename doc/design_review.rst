@@ -235,3 +235,25 @@ sf_cold.
      - Every measure on a logic edge uses vdd/2 (.csparam half_vdd).
      - release times in step, function, offset, testmode, powerup and seq_demo.
      - Closed
+   * - S4
+     - rst_n was released asynchronously into every flop, so a release near a clock edge could
+       leave the flops in different states.
+     - Moderate
+     - rst_n passes a two-flop synchroniser and asserts at once. The sequencer's Icarus bench
+       found a second fault on the way: the first count after power-up held reset one period
+       too long, because waiting cleared on the edge on which the count ended.
+     - seq_bench (failures 0, unknown_outputs 0 over 2460 checks in 15 scenarios, rst_n
+       mid-count among them); the planted fault seq_count_off_by_one.
+     - Closed
+   * - S5
+     - The model's release takes the summing node's charge. With the plan's 1 pF for Cx the
+       model overshot the transistors at reset_cycles = 7 by 20% at tt.
+     - Moderate
+     - The model's settling parameters are fitted to a block run of the channel whose reset
+       is ten periods, so that its release shows the charge. The fitted Cx is 6 to 9 pF; it is
+       an effective value of the fit, not a drawn capacitance.
+     - model_agreement (at most 1): 0.24 at tt, 0.63 at ff_hot (``signoff sim`` of the model
+       bench on three samples, before the clean-clone run); the planted fault
+       model_settling_dropped.
+     - Closed
+

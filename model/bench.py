@@ -85,7 +85,7 @@ def loop_block(folder, header, netlist, first):
     run_folder, _ = decks.run("model_loop.sp", folder, header, netlist)
     table = fit.read_table(run_folder / "loop.data", ["time", "vdiff", "vsum", "v(reset)"])
     time, vdiff, vsum = table["time"], table["vdiff"], table["vsum"]
-    half = 0.5 * float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    half = 0.5 * float(os.environ["SIGNOFF_VDD"])
     falls = fit.crossings(time, table["v(reset)"], half, rising=False)
     rises = fit.crossings(time, table["v(reset)"], half, rising=True)
     if falls.size != 2 or rises.size != 1:
@@ -97,10 +97,9 @@ def loop_block(folder, header, netlist, first):
     return sample, fitted, rms
 
 
-def transistors(folder, header, netlist, reset_cycles):
-    """The step bench's residual on this netlist, in V."""
-    run_folder, _ = decks.run("step.sp", folder, header, netlist,
-                              params={"reset_cycles": reset_cycles}, tag=f"step_{reset_cycles}")
+def transistors(running):
+    """The step bench's residual from a finished run on this netlist, in V."""
+    run_folder, _ = running.finish()
     table = measure.read_table(run_folder / "step.data", ["time", "vdiff"])
     return measure.residual_in_mv(table["time"], table["vdiff"], table["time"][-1]) * 1e-3
 
@@ -138,6 +137,38 @@ def main():
     temperature = float(os.environ["SIGNOFF_TEMP"])
     sampled = bool(os.environ.get("SIGNOFF_SEED"))
 
+    # TRANSISTORS
+    # Only the mismatch samples are held against the transistors, so the nominal run of each
+    # corner, which serves the eye, leaves the step runs out. The two step runs start first and
+    # run beside the block runs and the fit, because they take most of this bench's time.
+    steps = {}
+    try:
+        if sampled:
+            steps = {cycles: decks.Running("step.sp", folder, header, netlist,
+                                           params={"reset_cycles": cycles}, tag=f"step_{cycles}")
+                     for cycles in RESET_CYCLES}
+        printed = model_figures(folder, header, netlist, temperature)
+        if steps:
+            worst = 0.0
+            for cycles, running in steps.items():
+                measured = transistors(running)
+                ratio = agreement(printed[f"residual_model_{cycles}_mv"] * 1e-3, measured)
+                printed[f"residual_transistors_{cycles}_mv"] = measured * 1e3
+                printed[f"agreement_{cycles}"] = ratio
+                worst = max(worst, ratio)
+            printed["agreement"] = worst
+    finally:
+        for running in steps.values():
+            running.stop()
+
+    for name, value in printed.items():
+        if not math.isfinite(value):
+            raise fit.FitError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+def model_figures(folder, header, netlist, temperature):
+    """Block runs, the fit and the model's figures; the parameters go to model.json."""
     # BLOCKS
     close_delay, open_delay = timing(folder, header, netlist)
     passive = network(folder, header, netlist)
@@ -150,10 +181,6 @@ def main():
     sample, loop, rms = loop_block(folder, header, netlist, first)
 
     # MODEL
-    figures = {}
-    for cycles in RESET_CYCLES:
-        window = model.reset_window(STROBE, cycles, PERIOD, FIRST_EDGE, close_delay, open_delay)
-        figures[cycles] = model.residual_in(loop, sample, STEP, STROBE, STEP_EDGE, window, INSTANT)
     low, high = model.band_edges(loop)
     window = model.reset_window(STROBE, RESET_CYCLES[0], PERIOD, FIRST_EDGE, close_delay, open_delay)
     printed = {
@@ -171,29 +198,15 @@ def main():
         "eye_pct": eye_pct(loop, sample, window),
     }
     for cycles in RESET_CYCLES:
-        printed[f"residual_model_{cycles}_mv"] = figures[cycles] * 1e3
-
-    # TRANSISTORS
-    # Only the mismatch samples are held against the transistors, so the nominal run of each
-    # corner, which serves the eye, leaves the two step runs out.
-    if sampled:
-        worst = 0.0
-        for cycles in RESET_CYCLES:
-            measured = transistors(folder, header, netlist, cycles)
-            ratio = agreement(figures[cycles], measured)
-            printed[f"residual_transistors_{cycles}_mv"] = measured * 1e3
-            printed[f"agreement_{cycles}"] = ratio
-            worst = max(worst, ratio)
-        printed["agreement"] = worst
+        window = model.reset_window(STROBE, cycles, PERIOD, FIRST_EDGE, close_delay, open_delay)
+        printed[f"residual_model_{cycles}_mv"] = 1e3 * model.residual_in(
+            loop, sample, STEP, STROBE, STEP_EDGE, window, INSTANT)
 
     (folder / "model.json").write_text(json.dumps(
         {"loop": asdict(loop), "sample": asdict(sample), "close_delay": close_delay,
          "open_delay": open_delay, "ota_noise": amplifier["ota_noise"],
          "temperature": temperature}, indent=1) + "\n")
-    for name, value in printed.items():
-        if not math.isfinite(value):
-            raise fit.FitError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    return printed
 
 
 if __name__ == "__main__":

@@ -66,17 +66,36 @@ def compose(deck, folder, header, netlist, params=None):
     return path
 
 
+class Running:
+    """A deck started in a folder of its own, whose log is read when it ends."""
+
+    def __init__(self, deck, folder, header, netlist, params=None, tag=None):
+        self.deck = deck
+        self.folder = Path(folder) / (tag or Path(deck).stem)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        path = compose(deck, self.folder, header, netlist, params)
+        self.log_path = self.folder / "run.log"
+        with open(self.log_path, "w") as log:
+            self.process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder,
+                                            stdout=log, stderr=subprocess.STDOUT)
+
+    def finish(self):
+        """Wait for the run; its folder and the log's text."""
+        code = self.process.wait()
+        log = self.log_path.read_text()
+        if code != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
+            raise SimulationError(f"{self.deck}: ngspice failed, see {self.log_path}")
+        return self.folder, log
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
 def run(deck, folder, header, netlist, params=None, tag=None):
     """Run one deck in a folder of its own and return that folder and the log's text."""
-    folder = Path(folder) / (tag or Path(deck).stem)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = compose(deck, folder, header, netlist, params)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise SimulationError(f"{deck}: ngspice failed, see {folder / 'run.log'}")
-    return folder, log
+    return Running(deck, folder, header, netlist, params, tag).finish()
 
 
 def printed(log, name):

@@ -1,6 +1,5 @@
 """Parameters of the Rishold model, taken from block simulations."""
 
-import math
 from dataclasses import replace
 
 import numpy as np

@@ -1,13 +1,7 @@
-"""Behavioural model of the Rishold channel, in differential quantities with per-side capacitors.
-
-The summing node sees the input through Cin, the output through Cf and, in reset, through the
-reset path. The OTA is a Miller integrator of unity-gain frequency GBW with a slew limit, an
-output swing and one output pole. Offset and injection are taken per mismatch sample from the
-channel's own runs and added to the step's settling, which is linear once the loop is released.
-"""
+"""Behavioural model of the Rishold channel, in differential voltages with per-side capacitors."""
 
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 

@@ -2,7 +2,7 @@
 
 Rishold is the receive-baseband offset canceller for the I channel of a mobile UHF RFID reader, in SKY130 with 1.8 V devices. It is a fully differential capacitive-feedback amplifier with a gain of 10. At CW-on a reset closes a resistive path across each feedback branch, which stores the self-jammer's DC step of up to 300 mV and the amplifier's offset on the input capacitors. When the reset opens, a settled high-pass corner near 3 kHz remains, so the FM0 backscatter at 40 to 640 kbps passes and the step does not. A production tester reaches the channel through an analog test mode.
 
-Every analog block is at transistor level and the sequencer is SystemVerilog. The core (the OTA with both reset switches and their dummies) is drawn and extracted, and every channel bench simulates its extraction. The other blocks are simulated as schematics with estimated wire loads. The Python model and the sequencer's own bench and flow are not built yet.
+Every analog block is at transistor level and the sequencer is SystemVerilog. The core (the OTA with both reset switches and their dummies) is drawn and extracted, and every channel bench simulates its extraction. The other blocks are simulated as schematics with estimated wire loads. A Python model of settling, injection, offset and noise, fitted to block runs at each corner, carries the records too long for CI, and the sequencer has its own Icarus bench and goes through the kit's OpenROAD flow. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -21,7 +21,7 @@ Every analog block is at transistor level and the sequencer is SystemVerilog. Th
 
 ## Results
 
-The figures below are from `signoff run signoff/rishold.toml` in `.ci/run` on a clean clone of commit 07f07b8 with an empty HOME (its spec/table.md and spec/values.csv; the rows that commit b2c6a52 also ran gave the same figures), with the core extracted (C only) and the other blocks as schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and sf_cold (sf, 1.62 V, -40 C, res and cap high), with three fixed mismatch samples a corner for the residual and 30 at tt for the offset. CI took 466 s of wall time on 8 cores, and the longest single run was the function bench, about 80 s a corner. The run ended with SIGNOFF OPEN: every transistor row is met, and the rows of the model and of the sequencer's bench and flow are pending because those parts are not built. `signoff run signoff/core.toml` in the same run gave SIGNOFF PASS (DRC, LVS, extraction and the core's gain-bandwidth row).
+The figures below are from `signoff run signoff/rishold.toml` in `.ci/run` on a clean clone of commit 766e770 with an empty HOME (its spec/table.md and spec/values.csv), with the core extracted (C only) and the other blocks as schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and sf_cold (sf, 1.62 V, -40 C, res and cap high), with three fixed mismatch samples a corner for the residual and the model and 30 at tt for the offset. CI_WALL_TIME Every row of signoff/rishold.toml was met, and `signoff run signoff/core.toml` in the same run gave SIGNOFF PASS (DRC, LVS, extraction and the core's gain-bandwidth row). doc/datasheet.md has every row with its source (extracted, model, RTL or flow), the model's figures and records, and the curves.
 
 | Row | Limit | Typical (tt) | Worst | Where |
 |---|---|---|---|---|
@@ -45,10 +45,13 @@ The figures below are from `signoff run signoff/rishold.toml` in `.ci/run` on a 
 | dead_start (project row, from 0 V at full supply) | at most 20 mV | 0.51 mV | 2.51 mV | ff_hot |
 | core_gbw (signoff/core.toml, core alone, 7 pF a side) | at least 17 MHz | 26.7 MHz | 21.3 MHz | ss_hot |
 | hd3 (stretch) | at most -50 dBc | -68.4 dBc | -63.1 dBc | ff_hot |
-| model_agreement, eye_model | | | | not built |
-| sequencer_bench, _reset, _setup, _hold, _route | | | | not built |
+| model_agreement (model against extracted, at reset_cycles 63 and 7) | at most 1 | 0.39, 0.14, 0.19 | 0.63 | ff_hot sample 2 |
+| eye_model (stretch, model) | at least 80% | 100.2% | 99.8% | sf_cold |
+| sequencer_bench, sequencer_reset (RTL) | 0 | 0, 0 | | 2460 checks |
+| sequencer_setup, sequencer_hold (flow, slow and fast, 5% derate) | at least 0 ns | | 9.38, 0.131 ns | |
+| sequencer_route (flow) | 0 | | 0 | |
 
-Every figure in the table is extracted in this sense: the channel with its core extracted, or for core_gbw the extracted core alone. None is schematic-only or from a model. The step response at tt, from `make step`, is in doc/step_tt.png, and the drawn core in doc/core_layout.png. The noise figure adds Rf's thermal noise by hand, because the kit's poly resistors make no noise in ngspice's .noise, and the deck prints both parts. ngspice also drops res_xhigh_po's temperature coefficients, so every deck sets them again on Rf's body sources (benches/rf_temperature.spice).
+Every transistor figure in the table is extracted in this sense: the channel with its core extracted, or for core_gbw the extracted core alone. The model rows compare the model with the same extracted channel. The step response at tt, from `make step`, is in doc/step_tt.png, and the drawn core in doc/core_layout.png. The noise figure adds Rf's thermal noise by hand, because the kit's poly resistors make no noise in ngspice's .noise, and the deck prints both parts. ngspice also drops res_xhigh_po's temperature coefficients, so every deck sets them again on Rf's body sources (benches/rf_temperature.spice).
 
 ### Corner crossings
 
@@ -93,12 +96,12 @@ Design failures met on the way are in doc/failures.md and the review findings wi
 
 ## Setting up and running
 
-The project needs the `signoff` command, which judges every row of the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails is on the pending list. The machine must also have ngspice 45 with its d_cosim and Icarus VPI, Icarus Verilog, Magic and netgen (for the core's layout and its checks), the sky130A kit under PDK_ROOT, GNU make and Python 3 with numpy, matplotlib, pytest and gdstk.
+The project needs the `signoff` command, which judges every row of the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails is on the pending list. The machine must also have ngspice 45 with its d_cosim and Icarus VPI, Icarus Verilog, Magic and netgen (for the core's layout and its checks), the sky130A kit under PDK_ROOT, OpenROAD with yosys and OpenROAD-flow-scripts in FLOW_HOME (for the sequencer's flow), GNU make and Python 3 with numpy, scipy, matplotlib, pytest and gdstk.
 
 On a fresh machine, from the repository's root:
 
 ```
-python3 -m pip install numpy matplotlib pytest gdstk
+python3 -m pip install numpy scipy matplotlib pytest gdstk
 make step
 ```
 
@@ -113,6 +116,8 @@ make check
 `make layout` draws the core (the OTA and both reset switches) with layout/core.py into build/gds/core.gds, placing devices that the kit's Magic procedures draw; `signoff run signoff/core.toml` checks its DRC, LVS and extraction and its gain-bandwidth row at the five corners, and `make plot` redraws doc/core_layout.png with KLayout.
 
 Two targets run outside CI. `make crossed` runs the benches that can fail at corner crossings (step, function, powerup, deadstart, testmode, ac, stability) once at each of fifteen crossings inside the specification's ranges, through one configuration per crossing that scripts/crossed.py writes into build/crossed/, and writes build/crossed/table.md with signoff's judgement of each row; CROSSINGS and BENCHES (names with commas between them) narrow it, JOBS (default 6) sets the runs at once and MINUTES each bench's time-out. `make montecarlo` runs offset and step on 100 mismatch samples at seed 2 (SAMPLES, SEED, CORNER and CORES change that) and writes build/montecarlo/summary.md, with the sample count, mean, sigma, abs(mean) + 3 sigma and worst sample of each row and corner; at 100 samples it takes about 30 minutes of the whole machine.
+
+`make model-records` runs the model bench at tt and ss_hot and, from the parameters that it fits, sweeps the residual over reset_cycles 3 to 127 and over steps of either sign up to 300 mV and draws the FM0 eye; the datasheet records its results. `make seq-bench` and `make seq-flow` run the sequencer's bench and flow outside signoff.
 
 Other targets: `make gmid` writes the gm/ID tables to build/gmid (one CSV a device, with flicker.csv for the flicker corners), and `python3 gmid/lookup.py DEVICE L GM_ID` reads a point from them. While designing, `signoff sim signoff/rishold.toml BENCH --corner tt` runs one bench at one corner.
 
@@ -129,7 +134,8 @@ Other targets: `make gmid` writes the gm/ID tables to build/gmid (one CSV a devi
 | test_mux | spice/test_mux.spice | LVT transmission gates for the test input and output, the output PMOS sized to carry 0.9 V at ss_cold |
 | seq_buffers | spice/seq_buffers.spice | sky130_fd_sc_hd__buf_2 cells between the sequencer and the analog blocks |
 | rishold | spice/rishold.spice | The channel, which the benches include |
-| sequencer | rtl/rishold_seq.sv | Power-up reset, reset timing from the strobe, and test_out_en |
+| sequencer | rtl/rishold_seq.sv | rst_n synchroniser, power-up reset, reset timing from the strobe, and test_out_en |
+| model | model/rishold_model.py, model/fit.py | The channel's behavioural model and its fits to block runs |
 
 The core is 161.8 by 369.7 um. Its input pair and CMFB pair are common-centroid over two rows, the first-stage loads are cross-coupled over two rows, the reset gates of both sides and their dummies are interleaved in one row, and the Miller, cboost and sense capacitors form a MIM block above the transistors. layout/core.py places devices that the kit's Magic procedures draw and wires them on met2 channels and a met3 bus. stage1p, stage1n and kick are labelled in its top cell, so that the benches can probe them in the extraction.
 
@@ -151,7 +157,7 @@ The core is 161.8 by 369.7 um. Its input pair and CMFB pair are common-centroid 
 
 ## Operation
 
-After rst_n the sequencer holds reset for 256 clock periods (16 us) whatever the strobe does, and then until the first strobe has been counted out, so the channel powers up in unity feedback and the summing nodes' common mode has time to follow the outputs through the reset path. Each rising edge of cw_on, after a two-flop synchroniser, starts a count of reset_cycles + 1 clock periods and asserts reset, and a new edge restarts the count. test_out_en is test and not reset, registered, so the test-out gates and cboost are connected only while the channel is released. The tester selects the mode first and then strobes cw_on.
+rst_n asserts at once and is released through a two-flop synchroniser. After its release the sequencer holds reset for 256 clock periods (16 us) whatever the strobe does, and then until the first strobe has been counted out, so the channel powers up in unity feedback and the summing nodes' common mode has time to follow the outputs through the reset path. Each rising edge of cw_on, after a two-flop synchroniser, starts a count of reset_cycles + 1 clock periods and asserts reset, and a new edge restarts the count. test_out_en is test and not reset, registered, so the test-out gates and cboost are connected only while the channel is released. The tester selects the mode first and then strobes cw_on.
 
 ## Benches
 
@@ -169,6 +175,9 @@ After rst_n the sequencer holds reset for 256 clock periods (16 us) whatever the
 | hd3 | 100 kHz tone, 400 mVpp at the output | hd3_dbc |
 | headroom | reset and released operating points, schematic only (`make headroom`) | headroom_reset_mv, headroom_settled_mv, reset_gate_kohm |
 | seq_demo | sequencer and kit buffers alone, no row | power-up reset, release and enable times |
+| model | command bench (model/bench.py): block runs, the model's fit, and the step bench at reset_cycles 63 and 7 on the same netlist | agreement, eye_pct, the model's corners and noise, the fitted parameters |
+| seq_bench | Icarus bench of the sequencer against a reference model (scripts/seq_bench.py) | failures, unknown_outputs |
+| seq_flow | the kit's OpenROAD flow on the sequencer, timed at its slow and fast corners (flow/seq_flow.py) | setup_slack_ns, hold_slack_ns, route_violations |
 | core_gbw | the core alone, open loop with 7 pF a side (signoff/core.toml) | gbw_mhz |
 
 The transient decks run the sequencer in Icarus through d_cosim, from build/rtl/rishold_seq.vvp, and drive the channel through the kit buffers. The .ac, .noise and stability decks hold the sequencer's outputs at each state with sources, because those analyses have no clock. benches/measure.py computes the figures from the vectors that the decks write, and tests/ holds its tests and those of the gm/ID extraction.

@@ -51,3 +51,17 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Open-loop crossing taken for the gain-bandwidth product.** The core's row first read the OTA's open-loop unity-gain frequency with 7 pF a side, 14 MHz at tt, because the output pole near 10 MHz lies below the gain-bandwidth product there. The closed loops cross near 2.5 MHz, where that pole costs little, so the row reads the gain times the frequency at 1 MHz, 26.7 MHz at tt, and the deck prints the crossing beside it.
 - **MIM units over the generator's limit.** Magic's MIM procedure draws at most 30 um a side, so each 38.6 um cboost unit became two units of 27.29 um in the schematic and the drawing.
 
+
+## Sequencer
+
+- **One period too many on the first strobe after power-up.** The count ended and cleared `waiting` on the same edge, and `reset_next` read `waiting` before that edge, so the first reset after rst_n that outlasted the power-up count held reset for reset_cycles + 2 periods. The channel benches never showed it, because their first count ends inside the power-up reset. The sequencer's Icarus bench found it (scenario first_strobe_after_power_up, reset fell on edge 414 where 413 was due). `waiting` now yields to the count.
+- **rst_n released into every flop at once.** rst_n's release reached every flop asynchronously. It now passes a two-flop synchroniser, asserts at once and keeps reset asserted through it.
+
+## Model
+
+- **Loop block without the test mux.** The first settling block was the core, bias, hp_network and switch driver alone. With the same reset window it left 53 mV where the channel left 61 mV, because the test mux's output gates load the outputs. The block is now the channel's own netlist with a bench source in place of the sequencer, which also makes each sample draw its mismatch as the step bench does.
+- **Release charge taken from the plan's summing-node capacitance.** The output after release follows v_out + (Cin + Cf + Cx) / Cf v_sum, and the block runs put the effective Cx near 7 pF at tt, not the 1 pF of the plan. A block window of 1 us leaves too little on the summing node to see it, so the model overshot the short reset by 20%. The block's reset is now ten periods, whose release leaves millivolts on the summing node, and the fit weights the release.
+- **False minima and an unstable integration.** From a generic starting point the least-squares fit stopped at 50 to 120 mV rms with a 40 MHz output pole, and the fixed-step integration then diverged in the coarse steps after release. The fit now runs twice (the trajectory, then the tail and the release), starts near the values that it finds at tt, bounds the output pole at 100 MHz and sizes every step to the loop's fastest pole.
+- **Injection kick of the wrong sign.** The model put a release's charge on the summing node with the wrong sign, so a positive injection moved the output negative. A test with a known kick caught it.
+- **Timestep too small in the sequencer block.** The first timing deck stopped at 2 us with `tran 0.1n` and the switch driver unloaded. The deck now loads the phases with the core's gate and wire capacitance and runs at 1 ns.
+- **$ROOT inside an included file.** ngspice expands no variables, and the command bench's decks first included benches/sequence.spice as it is, so d_cosim found no model file. The bench now copies included bench files into its deck with $ROOT replaced.
