@@ -92,9 +92,12 @@ sf_cold.
        passes a model with no settling term.
      - Moderate
      - The residual row runs three fixed mismatch samples at every corner.
-     - step: residual_in_mv 0.067 to 0.47 over 12 runs (nominal ss_cold gives about 2e-5). The model
-       and its planted fault are not built yet.
-     - Residual closed. Model open, in signoff/pending
+     - step: residual_in_mv 0.067 to 0.47 over 12 runs (nominal ss_cold gives about 2e-5). The
+       model bench compares on the same netlist and seeds at reset_cycles 63 and 7; its
+       agreement was 0.11 to 0.63 over the four corners' samples, and the planted fault
+       model_settling_dropped turned it from pass to fail (``.ci/run`` on a clean clone of
+       766e770).
+     - Closed
    * - R8
      - Rf given in squares is 29% high in the kit's model.
      - Minor
@@ -252,8 +255,20 @@ sf_cold.
      - The model's settling parameters are fitted to a block run of the channel whose reset
        is ten periods, so that its release shows the charge. The fitted Cx is 6 to 9 pF; it is
        an effective value of the fit, not a drawn capacitance.
-     - model_agreement (at most 1): 0.24 at tt, 0.63 at ff_hot (``signoff sim`` of the model
-       bench on three samples, before the clean-clone run); the planted fault
+     - model_agreement (at most 1): 0.39 at tt, 0.16 at ss_cold, 0.14 at ss_hot and 0.63 at
+       ff_hot, worst samples (``.ci/run`` on a clean clone of 766e770); the planted fault
        model_settling_dropped.
      - Closed
-
+   * - S6
+     - The planted fault "Rf drawn from res_high_po" must move the model's settled corner as well
+       as fail lf_corner. The benches set res_xhigh_po's temperature coefficients on its body
+       sources, which a res_high_po body does not have, so the patched deck would stop on the
+       alter.
+     - Minor
+     - tests/faults/rf_high_po.patch also drops those lines, as a designer changing the
+       resistor would, and ngspice applies res_high_po's own coefficients.
+     - lf_corner under the fault: 17.1 to 26.9 kHz over the five corners (faults check of the
+       same run). The model bench under the same patch at tt (``signoff sim`` on a patched copy
+       of 766e770): Rf 1.44 Mohm and a settled corner of 22.1 kHz, against 10.56 Mohm and
+       3.02 kHz.
+     - Closed

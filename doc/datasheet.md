@@ -29,7 +29,7 @@ Rishold is the receive-baseband offset canceller for the I channel of a mobile U
 
 ## Characteristics
 
-Every figure below is from `.ci/run` on a clean clone of commit 766e770 with an empty HOME, which ran `signoff run` on signoff/rishold.toml and signoff/core.toml. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low) and sf_cold (sf, 1.62 V, -40 C, res and cap high). Rows on mismatch samples use the locked fixed seeds. The Source column says what was simulated:
+Every figure below is from `.ci/run` on a clean clone of commit 73f9adb with an empty HOME, which ran `signoff run` on signoff/rishold.toml and signoff/core.toml in 1760 s on 8 cores. The run of 766e770 before it gave the same figures. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low) and sf_cold (sf, 1.62 V, -40 C, res and cap high). Rows on mismatch samples use the locked fixed seeds. The Source column says what was simulated:
 
 - **extracted**: the whole channel in ngspice with the drawn core extracted (C only) and the other blocks as schematics with estimated wire loads.
 - **model**: the Python model, with parameters fitted to block runs of the same corner and sample.
@@ -65,7 +65,7 @@ Every figure below is from `.ci/run` on a clean clone of commit 766e770 with an 
 | Sequencer hold slack, slow and fast, 5% derate | at least 0 ns | | 0.131 ns | fast | flow |
 | Sequencer routing violations after detailed route | 0 | | 0 | | flow |
 
-The CI run was green with SIGNOFF PASS on signoff/core.toml. Its wall time is given in the README. The core DRC is clean and LVS matches.
+Both configurations ended with SIGNOFF PASS. The core's DRC is clean and its LVS matches.
 
 ## Model
 
@@ -91,7 +91,7 @@ The model's other figures from the same run (nominal, no mismatch):
 
 The model's settled corner lies within 1% of the ac bench's at every corner. Its upper corner and noise are estimates from a one-pole OTA and are not held to a limit. The fitted summing-node capacitance is an effective value that makes the release follow the block run, not a drawn capacitance. At ss_hot on sample 1 the slew rate ran to the fit's bound (199 V/us), because that sample's trajectory did not limit it.
 
-Long records from `make model-records`, whose parameters were here taken from the CI run's nominal model runs at tt and ss_hot (`python3 scripts/model_records.py` on those two folders):
+Long records on the model, which `make model-records` makes. The target itself was not run here: its second step, `python3 scripts/model_records.py`, was run on the nominal model folders at tt and ss_hot of the clean-clone run of 766e770, the same kind of folder that its first step writes:
 
 - **Residual against reset length (300 mV step):** at tt, 76.5 mV at reset_cycles 3, 4.61 mV at 7, 0.68 mV at 11, and under 1 uV from 23 on. At ss_hot, 119 mV at 3, 26.0 mV at 7, 0.72 mV at 11, 1.26 mV at 15 (the loop undershoots), and 0.036 mV at 23. Every setting from 9 (tt) or 16 (ss_hot) meets 1 mV. A setting under 16 misses the residual row at ss_hot in the model.
 - **Steps of each sign and size at reset_cycles 63:** every step from -300 to +300 mV leaves the same residual as no step (0.5 uV at tt, 5.5 uV at ss_hot, nominal). At reset_cycles 7 the residual grows with the size and is symmetric within 2%: at ss_hot 0.67 mV for 50 mV, 1.35 mV for 100 mV, 3.84 mV for 200 mV and 26 mV for 300 mV.
@@ -108,13 +108,25 @@ Long records from `make model-records`, whose parameters were here taken from th
 | FM0 eye at 40 kbps, model | doc/fm0_eye.png | `make model-records` (writes build/fm0_eye.png) |
 | Core layout | doc/core_layout.png | `make plot` |
 
-The step, pass band, reset-length and eye plots in doc/ were drawn from the run folders of the CI run named above.
+The step, pass band, reset-length and eye plots in doc/ were drawn from the run folders of the clean-clone run of 766e770, whose figures equal those above.
 
 ![Step response](step_corners.png)
 ![Pass band](passband.png)
 ![Residual against reset length](residual_vs_reset.png)
 ![FM0 eye](fm0_eye.png)
 ![Core layout](core_layout.png)
+
+## Planted faults
+
+Each is a patch under tests/faults/ that `signoff run` applies to a copy of the project. In both clean-clone runs every one turned its row from pass to fail.
+
+| Fault | Row that catches it |
+|---|---|
+| cboost gate driven from the inverted enable (OTA schematic and core drawing) | hf_corner |
+| Dummy drain joined to the output (core drawing, signoff/core.toml) | LVS |
+| Rf drawn from res_high_po | lf_corner, 17.1 to 26.9 kHz. The model bench on the patched copy at tt prints a settled corner of 22.1 kHz against 3.02 kHz |
+| Reset count loaded with reset_cycles + 1 | sequencer_bench |
+| Settling term dropped from the model | model_agreement |
 
 ## Notes
 
