@@ -253,7 +253,7 @@ sf_cold.
        model overshot the transistors at reset_cycles = 7 by 20% at tt.
      - Moderate
      - The model's settling parameters are fitted to a block run of the channel whose reset
-       is ten periods, so that its release shows the charge. The fitted Cx is 6 to 9 pF; it is
+       is ten periods, so that its release shows the charge. The fitted Cx is 3 to 10 pF; it is
        an effective value of the fit, not a drawn capacitance.
      - model_agreement (at most 1): 0.39 at tt, 0.16 at ss_cold, 0.14 at ss_hot and 0.63 at
        ff_hot, worst samples (``.ci/run`` on a clean clone of 766e770); the planted fault
