@@ -83,11 +83,11 @@ def ota(folder, header, netlist):
 def loop_block(folder, header, netlist, first):
     """Offset and injection of this sample, and the loop fitted to its step in reset."""
     run_folder, _ = decks.run("model_loop.sp", folder, header, netlist)
-    table = fit.read_table(run_folder / "loop.data", ["time", "vdiff", "vsum", "v(reset)"])
+    table = measure.read_table(run_folder / "loop.data", ["time", "vdiff", "vsum", "reset"])
     time, vdiff, vsum = table["time"], table["vdiff"], table["vsum"]
     half = 0.5 * float(os.environ["SIGNOFF_VDD"])
-    falls = fit.crossings(time, table["v(reset)"], half, rising=False)
-    rises = fit.crossings(time, table["v(reset)"], half, rising=True)
+    falls = fit.crossings(time, table["reset"], half, rising=False)
+    rises = fit.crossings(time, table["reset"], half, rising=True)
     if falls.size != 2 or rises.size != 1:
         raise fit.FitError(f"loop block: reset fell {falls.size} and rose {rises.size} times")
     sample = fit.offset_and_injection(time, vdiff, falls[0], model.settled_time_constant(first))
@@ -117,7 +117,7 @@ def eye_samples(loop, sample, window):
     wanted = np.concatenate([[STROBE - 50e-9], centres])
     baseline, _ = model.simulate(loop, wanted, STEP, STROBE, STEP_EDGE, [window])
     baseline = (baseline[1:] + model.offset_term(sample)
-                + sample.injection * np.exp(-(centres - window.open) / tau)) / model.CHANNEL_GAIN
+                + model.injection_term(loop, sample, window, centres)) / model.CHANNEL_GAIN
     signal = model.highpass_levels(levels, pattern.half_bit, pattern.start, EYE_AMPLITUDE, tau,
                                    centres)
     early = (centres >= pattern.judge_from) & (centres < pattern.judge_from + EYE_SPAN)

@@ -1,6 +1,5 @@
 """Plain ngspice decks of the project, run on the netlist that signoff hands a command bench."""
 
-import os
 import re
 import subprocess
 from pathlib import Path

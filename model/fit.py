@@ -14,29 +14,6 @@ class FitError(ValueError):
 
 # WAVEFORMS
 
-def read_table(path, names):
-    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise FitError(f"{path}: {error.strerror}") from None
-    if len(lines) < 3:
-        raise FitError(f"{path}: fewer than two rows")
-    header = [name.lower() for name in lines[0].split()]
-    try:
-        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise FitError(f"{path}: unparsed line ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise FitError(f"{path}: expected {len(header)} columns in every row")
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: non-finite value")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise FitError(f"{path}: no column {', '.join(missing)}")
-    return {name: data[:, header.index(name)] for name in names}
-
-
 def crossings(time, values, level, rising):
     """Interpolated instants at which the waveform crosses the level in one direction."""
     time = np.asarray(time, dtype=float)

@@ -157,13 +157,16 @@ def runge_kutta(derivatives, state, first, last, largest):
     return first + h * np.arange(count + 1), np.array(states)
 
 
+def fast_stretches(windows, step_start):
+    """Intervals in which the loop moves fast: around the step and around each reset."""
+    return [(step_start - 1e-6, step_start + 2e-6)] + [(w.close - 1e-6, w.open + 1e-6) for w in windows]
+
+
 def max_step(loop, start, windows, step_start):
     """Step of the integration: fine while the loop moves fast, coarse once it only decays
     through Rf, and in both well inside the stability limit of the loop's fastest pole."""
     fastest = 2 * math.pi * max(loop.gbw, loop.output_pole)
-    busy = [(step_start - 1e-6, step_start + 2e-6)]
-    busy += [(w.close - 1e-6, w.open + 1e-6) for w in windows]
-    if any(first <= start < last for first, last in busy):
+    if any(first <= start < last for first, last in fast_stretches(windows, step_start)):
         return min(1e-9, 0.2 / fastest)
     return min(20e-9, 0.5 / (2 * math.pi * loop.output_pole),
                0.5 / (2 * math.pi * loop.gbw * feedback_factor(loop)))
@@ -181,9 +184,11 @@ def simulate(loop, times, step, step_start, step_edge, windows, offset=0.0, kick
     c_sum = loop.cin + loop.cf + loop.cx
     kick_at = {time: change * loop.cf / c_sum for time, change in kicks}
 
-    edges = {step_start, step_start + step_edge, step_start - 1e-6, step_start + 2e-6, *kick_at}
+    edges = {step_start, step_start + step_edge, *kick_at}
     for window in windows:
-        edges.update((window.close, window.open, window.close - 1e-6, window.open + 1e-6))
+        edges.update((window.close, window.open))
+    for first, last in fast_stretches(windows, step_start):
+        edges.update((first, last))
     start, stop = times[0], times[-1]
     breaks = [start] + sorted(t for t in edges if start < t < stop) + [stop]
 
@@ -222,7 +227,7 @@ def offset_term(sample):
 
 def injection_term(loop, sample, window, instant):
     """dV = Q_inj / Cf at release, decaying with tau = Rf Cf."""
-    return sample.injection * math.exp(-(instant - window.open) / settled_time_constant(loop))
+    return sample.injection * np.exp(-(np.asarray(instant) - window.open) / settled_time_constant(loop))
 
 
 def injected_charge(loop, sample):

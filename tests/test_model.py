@@ -14,9 +14,6 @@ import decks  # noqa: E402
 import fit  # noqa: E402
 import rishold_model as model  # noqa: E402
 
-CASES = ROOT / "tests" / "cases" / "model"
-
-
 def ideal_loop(**changes):
     values = dict(cin=50e-12, cf=5e-12, cx=0.0, rf=10e6, r_reset=40e3, gbw=200e6, slew=1e12,
                   swing=100.0, output_pole=1e9)
@@ -192,17 +189,6 @@ def test_crossings_tell_the_edges_apart():
     values = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
     assert fit.crossings(time, values, 1.0, rising=True) == pytest.approx([0.5])
     assert fit.crossings(time, values, 1.0, rising=False) == pytest.approx([2.5])
-
-
-def test_read_table_refuses_bad_files(tmp_path):
-    with pytest.raises(fit.FitError):
-        fit.read_table(tmp_path / "absent.data", ["time"])
-    with pytest.raises(fit.FitError):
-        fit.read_table(CASES / "garbled.data", ["time", "vdiff"])
-    with pytest.raises(fit.FitError):
-        fit.read_table(CASES / "good.data", ["time", "vsum"])
-    table = fit.read_table(CASES / "good.data", ["time", "vdiff"])
-    assert table["vdiff"][-1] == pytest.approx(-0.002)
 
 
 # BENCH

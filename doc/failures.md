@@ -65,3 +65,4 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Injection kick of the wrong sign.** The model put a release's charge on the summing node with the wrong sign, so a positive injection moved the output negative. A test with a known kick caught it.
 - **Timestep too small in the sequencer block.** The first timing deck stopped at 2 us with `tran 0.1n` and the switch driver unloaded. The deck now loads the phases with the core's gate and wire capacitance and runs at 1 ns.
 - **$ROOT inside an included file.** ngspice expands no variables, and the command bench's decks first included benches/sequence.spice as it is, so d_cosim found no model file. The bench now copies included bench files into its deck with $ROOT replaced.
+- **CI over its 30 minutes.** The first clean-clone run with the model took 2094 s. signoff runs the settling fault's twelve model runs two at a time, and each run ran its two step decks one after the other. The step decks now start first and run beside the block runs and the fit, and the next clean-clone run took 1760 s.
