@@ -21,7 +21,7 @@ Every analog block is at transistor level and the sequencer is SystemVerilog. Th
 
 ## Results
 
-The figures below are from `signoff run signoff/rishold.toml` in `.ci/run` on a clean clone of commit 73f9adb with an empty HOME (its spec/table.md and spec/values.csv; the run of 766e770 before it gave the same figures), with the core extracted (C only) and the other blocks as schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and sf_cold (sf, 1.62 V, -40 C, res and cap high), with three fixed mismatch samples a corner for the residual and the model and 30 at tt for the offset. CI took 1760 s of wall time on 8 cores: 1219 s for the rows of signoff/rishold.toml, whose longest runs are the model bench's (about 3 minutes a sample), and 509 s for its four planted faults. Every row of signoff/rishold.toml was met, and `signoff run signoff/core.toml` in the same run gave SIGNOFF PASS (DRC, LVS, extraction and the core's gain-bandwidth row). doc/datasheet.md has every row with its source (extracted, model, RTL or flow), the model's figures and records, and the curves.
+The figures below are from `signoff run signoff/rishold.toml` in `.ci/run` on a clean clone of commit c7d917f with an empty HOME (its spec/table.md and spec/values.csv; the runs of 766e770 and 73f9adb before it gave the same figures), with the core extracted (C only) and the other blocks as schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and sf_cold (sf, 1.62 V, -40 C, res and cap high), with three fixed mismatch samples a corner for the residual and the model and 30 at tt for the offset. CI took 1385 s of wall time on 8 cores: 918 s for the rows of signoff/rishold.toml, whose longest runs are the model bench's (about 3 minutes a sample), and 435 s for its four planted faults. The same CI on 73f9adb took 1760 s. Every row of signoff/rishold.toml was met, and `signoff run signoff/core.toml` in the same run gave SIGNOFF PASS (DRC, LVS, extraction and the core's gain-bandwidth row). doc/datasheet.md has every row with its source (extracted, model, RTL or flow), the model's figures and records, and the curves.
 
 | Row | Limit | Typical (tt) | Worst | Where |
 |---|---|---|---|---|

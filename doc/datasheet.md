@@ -29,7 +29,7 @@ Rishold is the receive-baseband offset canceller for the I channel of a mobile U
 
 ## Characteristics
 
-Every figure below is from `.ci/run` on a clean clone of commit 73f9adb with an empty HOME, which ran `signoff run` on signoff/rishold.toml and signoff/core.toml in 1760 s on 8 cores. The run of 766e770 before it gave the same figures. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low) and sf_cold (sf, 1.62 V, -40 C, res and cap high). Rows on mismatch samples use the locked fixed seeds. The Source column says what was simulated:
+Every figure below is from `.ci/run` on a clean clone of commit c7d917f with an empty HOME, which ran `signoff run` on signoff/rishold.toml and signoff/core.toml in 1385 s on 8 cores. The runs of 766e770 and 73f9adb before it gave the same figures. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low) and sf_cold (sf, 1.62 V, -40 C, res and cap high). Rows on mismatch samples use the locked fixed seeds. The Source column says what was simulated:
 
 - **extracted**: the whole channel in ngspice with the drawn core extracted (C only) and the other blocks as schematics with estimated wire loads.
 - **model**: the Python model, with parameters fitted to block runs of the same corner and sample.
