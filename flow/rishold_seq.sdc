@@ -16,19 +16,19 @@ set_timing_derate -late -cell_delay 1.05
 set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -net_delay 1.05
 
-# QUASI-STATIC INPUTS
-# test and reset_cycles are set before cw_on is strobed and then held. They are timed as if they
-# were driven from clk, which is stricter than they need.
-set static_inputs [get_ports {test reset_cycles[*]}]
-set_input_delay -clock clk -max 20.0 $static_inputs
-set_input_delay -clock clk -min 2.0 $static_inputs
+# STATIC INPUTS
+# reset_cycles is strapped before cw_on is strobed and held while the count loads it, so no path
+# from it is timed. The input delay only marks the pins as constrained.
+set static_inputs [get_ports {reset_cycles[*]}]
+set_input_delay -clock clk 0.0 $static_inputs
+set_false_path -from $static_inputs
 
 # ASYNCHRONOUS INPUTS
-# cw_on and rst_n are asynchronous to clk. cw_on reaches only the first flop of its two-flop
-# synchroniser, and rst_n only the clears of its own two. Their edges can fall anywhere in the
-# period, so a 10 ns bound on the path from the pin replaces the clocked budget, and they have
-# no hold or removal check.
-set async_inputs [get_ports {cw_on rst_n}]
+# cw_on, test and rst_n are asynchronous to clk. cw_on and test each reach only the first flop of
+# their two-flop synchronisers, and rst_n only the clears of its own two. Their edges can fall
+# anywhere in the period, so a 10 ns bound on the path from the pin replaces the clocked budget,
+# and they have no hold or removal check.
+set async_inputs [get_ports {cw_on test rst_n}]
 set_input_delay -clock clk 0.0 $async_inputs
 set_max_delay -ignore_clock_latency -from $async_inputs 10.0
 set_false_path -hold -from $async_inputs

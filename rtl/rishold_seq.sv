@@ -17,6 +17,7 @@ module rishold_seq (
   logic [1:0] strobe_sync;
   logic       strobe_last;
   logic       strobe_rise;
+  logic [1:0] test_sync;
   logic [7:0] powerup_count;
   logic       powerup_done;
   logic       waiting;
@@ -92,6 +93,16 @@ module rishold_seq (
     end
   end
 
+  // TEST SYNCHRONISER
+  // test is asynchronous, and a flop that caught its edge metastable would
+  // glitch cboost and the test pads onto a released channel.
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n)
+      test_sync <= 2'b00;
+    else
+      test_sync <= {test_sync[0], test};
+  end
+
   // TEST OUTPUT ENABLE
   // Clear the enable on the edge that asserts reset and set it one period
   // after release, so that every reset runs without the test pads.
@@ -99,7 +110,7 @@ module rishold_seq (
     if (!run_n)
       test_out_en <= 1'b0;
     else
-      test_out_en <= test && !reset && !reset_next;
+      test_out_en <= test_sync[1] && !reset && !reset_next;
   end
 
 endmodule

@@ -4,10 +4,11 @@ module seq_bench_tb;
 
   localparam real PERIOD       = 62.5;
   localparam real SAMPLE_LEAD  = 1.0;  // outputs are compared this long before each rising edge
-  localparam int  SCENARIOS    = 15;
+  localparam int  SCENARIOS    = 16;
   localparam int  POWERUP      = 256;  // rising edges counted after the release synchroniser
   localparam int  RELEASE      = 259;  // rising edges from rst_n release to the power-up reset's fall
   localparam int  DETECT       = 3;    // rising edges from a cw_on rise to reset
+  localparam int  TEST_DELAY   = 3;    // rising edges from a test edge to test_out_en, while released
   localparam int  SHOWN        = 20;   // mismatches printed in full
 
   logic       clk          = 1'b0;
@@ -36,6 +37,8 @@ module seq_bench_tb;
   bit cw_first;       // cw_on in the synchroniser's first stage
   bit cw_second;
   bit cw_before;      // second stage one period earlier
+  bit test_first;     // test in its synchroniser's first stage
+  bit test_second;
   int powerup_left;
   bit waiting;        // no strobe counted out since rst_n
   int count_left;     // periods of reset still owed to the last strobe
@@ -45,6 +48,7 @@ module seq_bench_tb;
   task automatic model_clear();
     release_edges = 0;
     {cw_first, cw_second, cw_before} = 3'b000;
+    {test_first, test_second} = 2'b00;
     powerup_left  = POWERUP;
     waiting       = 1'b1;
     count_left    = 0;
@@ -84,7 +88,8 @@ module seq_bench_tb;
     // outputs
     reset_before = model_reset;
     model_reset  = powering_up || waiting || count_left > 0;
-    model_enable = test && !reset_before && !model_reset;
+    model_enable = test_second && !reset_before && !model_reset;
+    {test_second, test_first} = {test_first, test};
   endtask
 
   always @(posedge clk or negedge rst_n)
@@ -146,6 +151,13 @@ module seq_bench_tb;
       miss($sformatf("%s on edge %0d, expected %0d", what, seen, expected));
   endfunction
 
+  function automatic void expect_count(string what, int seen, int expected);
+    checks++;
+    scenario_checks++;
+    if (seen != expected)
+      miss($sformatf("%0d %s, expected %0d", seen, what, expected));
+  endfunction
+
   function automatic void expect_level(string what, logic seen, logic expected);
     checks++;
     scenario_checks++;
@@ -167,6 +179,33 @@ module seq_bench_tb;
   always @(reset or test_out_en)
     if (armed && outputs_unknown())
       unknown_outputs++;
+
+  // TEST_OUT_EN BETWEEN SAMPLES
+  realtime clock_rise = -1.0;
+  int      enable_changes;
+  int      enable_off_edge;
+  int      enable_with_reset;
+
+  always @(posedge clk)
+    clock_rise = $realtime;
+
+  always @(test_out_en)
+    if (armed) begin
+      enable_changes++;
+      if ($realtime != clock_rise)
+        enable_off_edge++;
+    end
+
+  // reset rises and test_out_en falls in the same time step, so the pair is judged 1 ps later,
+  // once both flops have settled.
+  always @(reset or test_out_en)
+    if (armed) begin
+      #0.001;
+      if (reset === 1'b1 && test_out_en === 1'b1) begin
+        enable_with_reset++;
+        miss("test_out_en high while reset is high");
+      end
+    end
 
   // CLOCK
   initial forever begin
@@ -348,13 +387,13 @@ module seq_bench_tb;
     after_edge(30.1);
     test = 1'b0;
     start = edges;
-    idle(3);
-    expect_edge("test_out_en fall", enable_fall, start + 1);
+    idle(TEST_DELAY + 2);
+    expect_edge("test_out_en fall", enable_fall, start + TEST_DELAY);
     after_edge(7.7);
     test = 1'b1;
     start = edges;
-    idle(3);
-    expect_edge("test_out_en rise", enable_rise, start + 1);
+    idle(TEST_DELAY + 2);
+    expect_edge("test_out_en rise", enable_rise, start + TEST_DELAY);
     // a low pulse between two edges is not seen
     after_edge(20.0);
     test = 1'b0;
@@ -362,6 +401,58 @@ module seq_bench_tb;
     idle(3);
     expect_level("test_out_en", test_out_en, 1'b1);
     end_scenario(8);
+
+    // test falls and rises at 0.25 ns to 62.25 ns after an edge in 1 ns steps, and 1 ps either
+    // side of it, first while released and then within a reset of four periods. While released,
+    // each test edge must move test_out_en once, on a clock edge, TEST_DELAY edges later.
+    begin_scenario("test_phase_sweep");
+    set_reset_cycles(3);
+    for (int step = -1; step <= 63; step++) begin
+      real   offset;
+      string at;
+      int    changes;
+      int    off_edge;
+      int    overlaps;
+      offset   = step < 0 ? 0.001 : step > 62 ? PERIOD - 0.001 : 0.25 + step;
+      at       = $sformatf("at %0.3f ns", offset);
+      changes  = enable_changes;
+      off_edge = enable_off_edge;
+      overlaps = enable_with_reset;
+
+      // released
+      after_edge(offset);
+      test  = 1'b0;
+      start = edges;
+      idle(TEST_DELAY + 2);
+      expect_edge({"test_out_en fall ", at}, enable_fall, start + TEST_DELAY);
+      after_edge(offset);
+      test  = 1'b1;
+      start = edges;
+      idle(TEST_DELAY + 2);
+      expect_edge({"test_out_en rise ", at}, enable_rise, start + TEST_DELAY);
+
+      // test low within a reset, and high again one edge before the reset ends
+      after_edge(offset);
+      cw_on = 1'b1;
+      start = edges;
+      #(2 * PERIOD) cw_on = 1'b0;
+      after_edge(offset);
+      test = 1'b0;
+      idle(2);
+      after_edge(offset);
+      test    = 1'b1;
+      restart = edges;
+      idle(TEST_DELAY + 2);
+      expect_edge({"reset rise ", at}, reset_rise, start + DETECT);
+      expect_edge({"reset fall ", at}, reset_fall, start + DETECT + 4);
+      expect_edge({"test_out_en fall with reset ", at}, enable_fall, reset_rise);
+      expect_edge({"test_out_en rise after reset ", at}, enable_rise, restart + TEST_DELAY);
+
+      expect_count({"test_out_en changes ", at}, enable_changes - changes, 4);
+      expect_count({"test_out_en changes off a clock edge ", at}, enable_off_edge - off_edge, 0);
+      expect_count({"overlaps of test_out_en and reset ", at}, enable_with_reset - overlaps, 0);
+    end
+    end_scenario(65 * 30);
 
     begin_scenario("rst_n_mid_count");
     set_reset_cycles(127);
