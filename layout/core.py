@@ -45,17 +45,18 @@ SEGMENT_PITCH = 2.0
 # DEVICE KINDS
 # name: (kit device, w per finger, l, fingers)
 MOS = {
-    "sink": ("nfet_01v8", 4.5, 2, 2),  # two m units of XMT, XM6P/N and XMET
-    "pair": ("nfet_01v8_lvt", 7, 1.5, 2),  # one m unit of XM1P/N
+    "sink": ("nfet_01v8", 12, 5, 1),  # m unit of XMT, XMN1, XMET and XM6P/N
+    "pair": ("nfet_01v8_lvt", 7, 1.5, 2),  # m unit of XM1P/N and XMN1C
     "cmfb": ("nfet_01v8_lvt", 7, 1.5, 1),  # half of XMEA/B, so that each pair is two by two
     "cascode": ("nfet_01v8", 4.4, 0.5, 2),  # XM7P/N
-    "kick_sink": ("nfet_01v8", 2.7, 2, 1),  # XMKN
+    "kick_sink": ("nfet_01v8", 6.7, 5, 1),  # XMKN
     "starter": ("nfet_01v8", 1, 2, 1),  # XMSP/N
     "inverter_n": ("nfet_01v8", 0.5, 0.15, 1),  # XMIN
     "boost_n": ("nfet_01v8_lvt", 4, 0.15, 1),  # XMBNP/N
     "switch_n": ("nfet_01v8_lvt", 2, 0.35, 1),  # half of XN, all of XND
-    "load": ("pfet_01v8_lvt", 3.2, 2, 2),  # two m units of XM3P/N
-    "mirror": ("pfet_01v8_lvt", 2.7, 1, 1),  # m unit of XM4P/N, XMDA/B and XMKP
+    "load": ("pfet_01v8_lvt", 9, 6, 1),  # m unit of XMP1 and XM3P/N
+    "mirror": ("pfet_01v8_lvt", 3, 4, 1),  # m unit of XMDA/B and XM4P/N
+    "kick_source": ("pfet_01v8_lvt", 3, 4, 1),  # XMKP
     "output": ("pfet_01v8_lvt", 7, 1, 4),  # half of XM5P/N
     "inverter_p": ("pfet_01v8", 1, 0.15, 1),  # XMIP
     "boost_p": ("pfet_01v8_lvt", 5, 0.35, 2),  # XMBPP/N
@@ -65,9 +66,11 @@ MOS = {
 RESISTORS = {
     "reset": ("res_high_po_0p69", 0.69, 41.35),  # XR1, XR2
     "sense": ("res_high_po_0p35", 0.35, 37.5),  # an eighth of XRSP/N
+    "cm_shift": ("res_high_po_0p35", 0.35, 10),  # half of XRDA/B
+    "load_shift": ("res_high_po_0p35", 0.35, 2.6),  # half of XRP1
 }
 ZERO_WIDTH, ZERO_LENGTH = 1.0, 5.4
-MILLER, BOOST_UNIT, SENSE_CAP = 29.85, 27.29, 7.0
+MILLER, BOOST_UNIT, SENSE_CAP = 29.85, 27.29, 14.0
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -101,8 +104,10 @@ def generate():
     names = [*MOS, *(f"res_{name}" for name in RESISTORS)]
     if stamp.exists() and stamp.read_text() == script and all((DEVICES / f"{name}.gds").exists() for name in names):
         return
+    # Magic's load would open an earlier .mag of the same name and draw over it
     for name in names:
-        (DEVICES / f"{name}.gds").unlink(missing_ok=True)
+        for suffix in (".gds", ".mag"):
+            (DEVICES / f"{name}{suffix}").unlink(missing_ok=True)
     stamp.write_text(script)
     rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "make.tcl"], cwd=DEVICES,
@@ -378,38 +383,63 @@ def rows_of_core():
     dummy_n = {side: unit_of("switch_n", f"sum{side}", f"sum{side}", "dph") for side in "pn"}
     switch_p = {side: unit_of("switch_p", f"inner{side}", f"sum{side}", "phb") for side in "pn"}
     dummy_p = {side: unit_of("switch_p", f"sum{side}", f"sum{side}", "dphb") for side in "pn"}
+    sink_dummy = unit_of("sink", "vss", "vss", "vss")
     pair_dummy = unit_of("pair", "vss", "vss", "vss")
     cm_dummy = unit_of("cmfb", "vss", "vss", "vss")
+    load_dummy = unit_of("load", "vdd", "vdd", "vdd")
+    mirror_dummy = unit_of("mirror", "vdd", "vdd", "vdd")
+    reference_cascode = unit_of("pair", "pmirror", "pbias", "vcm")
     gap = ("gap", 3.0)
-    return [
-        Row("sinks_a", [sink("sinkp"), sink("sinkn"), sink("tail"), sink("sinkp"), sink("sinkn"), sink("tail"), sink("sinkp"),
-                        sink("sinkn")], ring="p"),
-        Row("sinks_b", [sink("sinkn"), sink("sinkp"), sink("tail"), sink("cmtail"), sink("cmtail"), sink("tail"), sink("sinkn"),
-                        sink("sinkp"), gap, unit_of("cascode", "sinkp", "outp", "ncas"), unit_of("cascode", "sinkn", "outn", "ncas"),
-                        gap, unit_of("kick_sink", "vss", "kick", "nbias"), unit_of("starter", "vss", "stage1p", "kick"),
-                        unit_of("starter", "vss", "stage1n", "kick")], ring="p"),
-        # input pair and CMFB pair, each common-centroid over two rows inside one ring
-        Row("pair_a", [pair_dummy, pair("stage1p", "sump"), pair("stage1n", "sumn"), pair_dummy, gap,
-                       cm_dummy, cm("cmfb", "sense"), cm("cmref", "vcm"), cm_dummy], ring="p_low"),
-        Row("pair_b", [pair_dummy, pair("stage1n", "sumn"), pair("stage1p", "sump"), pair_dummy, gap,
-                       cm_dummy, cm("cmref", "vcm"), cm("cmfb", "sense"), cm_dummy], ring="p_high"),
+
+    # NMOS sinks, point-symmetric over four rows, bottom row first
+    # XMT (T) and XMN1 (M) form a checkerboard in the middle columns, because their mismatch moves the output
+    # common mode most. XMET (E) and XM6P/N (P, N) take the outer columns, each centred on the array too.
+    sinks = {"T": "tail", "M": "pmirror", "E": "cmtail", "P": "sinkp", "N": "sinkn"}
+    sink_rows = ["PNEMTMTEPN", "NPNTMTMPNP", "PNPMTMTNPN", "NPETMTMENP"]
+    beside_sinks = [gap, unit_of("cascode", "sinkp", "outp", "ncas"), unit_of("cascode", "sinkn", "outn", "ncas"),
+                    gap, unit_of("kick_sink", "vss", "kick", "nbias"), unit_of("starter", "vss", "stage1p", "kick"),
+                    unit_of("starter", "vss", "stage1n", "kick")]
+
+    # PMOS loads, point-symmetric over three rows: XMP1 (R) around XM3P and XM3N (P, N), which have the same
+    # centroid and spread
+    loads = {"R": "pshift", "P": "stage1p", "N": "stage1n"}
+    load_rows = ["RNRPRR", "RPNNPR", "RRPRNR"]
+
+    def array_row(drains, pattern, dummy, make):
+        return [dummy, *(make(drains[letter]) for letter in pattern), dummy]
+
+    rows = [Row(f"sinks_{n}", array_row(sinks, pattern, sink_dummy, sink) + (beside_sinks if n == 1 else []), ring="p")
+            for n, pattern in enumerate(sink_rows)]
+    return rows + [
+        # input pair common-centroid over two rows between the units of XMN1C, so that XMN1's drain follows the
+        # tail; CMFB pair common-centroid beside them in the same ring
+        Row("pair_a", [pair_dummy, reference_cascode, pair("stage1p", "sump"), pair("stage1n", "sumn"), reference_cascode, pair_dummy,
+                       gap, cm_dummy, cm("cmfb", "sense"), cm("cmref", "vcm"), cm_dummy], ring="p_low"),
+        Row("pair_b", [pair_dummy, reference_cascode, pair("stage1n", "sumn"), pair("stage1p", "sump"), reference_cascode, pair_dummy,
+                       gap, cm_dummy, cm("cmref", "vcm"), cm("cmfb", "sense"), cm_dummy], ring="p_high"),
         # reset gates of both sides interleaved, their dummies at the ends
         Row("switches_n", [dummy_n["p"], switch_n["p"], switch_n["n"], switch_n["n"], switch_n["p"], dummy_n["n"], gap,
                            unit_of("boost_n", "zerop", "boostp", "boost"), unit_of("boost_n", "boostn", "zeron", "boost"),
                            unit_of("inverter_n", "vss", "boostb", "boost")], ring="p"),
         Row("resistors", ["resistors", [("zero", "stage1p", "zerop"), ("reset", 2, "rstp", "innerp"), ("sense", 8, "outp", "sense"),
-                                        ("sense", 8, "outn", "sense"), ("reset", 2, "rstn", "innern"), ("zero", "stage1n", "zeron")]]),
+                                        ("sense", 8, "outn", "sense"), ("reset", 2, "rstn", "innern"), ("zero", "stage1n", "zeron"),
+                                        ("cm_shift", 2, "cmfbshift", "cmfb"), ("cm_shift", 2, "cmrefshift", "cmref"),
+                                        ("load_shift", 2, "pshift", "pbias")]]),
         Row("switches_p", [dummy_p["p"], switch_p["p"], switch_p["n"], switch_p["n"], switch_p["p"], dummy_p["n"], gap,
                            unit_of("boost_p", "zerop", "boostp", "boostb"), unit_of("boost_p", "zeron", "boostn", "boostb"),
                            unit_of("inverter_p", "vdd", "boostb", "boost")], ring="n"),
-        Row("loads_a", [load("stage1p"), load("stage1n"), load("stage1p"), load("stage1n"), gap,
-                        mirror("cmfb", "cmfb"), mirror("cmref", "cmref"), mirror("stage1p", "cmfb"), mirror("stage1n", "cmfb"),
-                        mirror("cmref", "cmref"), mirror("cmfb", "cmfb"), mirror("cmfb", "cmfb"), mirror("cmref", "cmref")],
-            ring="n_low"),
-        Row("loads_b", [load("stage1n"), load("stage1p"), load("stage1n"), load("stage1p"), gap,
-                        mirror("cmref", "cmref"), mirror("cmfb", "cmfb"), mirror("stage1n", "cmfb"), mirror("stage1p", "cmfb"),
-                        mirror("cmfb", "cmfb"), mirror("cmref", "cmref"), mirror("kick", "cmref")], ring="n_high"),
-        Row("outputs", [output("outp", "stage1p"), output("outn", "stage1n"), output("outn", "stage1n"), output("outp", "stage1p")],
+        # CMFB mirror units of XMDA, XMDB and XM4P/N interleaved over two rows beside the loads, XMKP last
+        Row("loads_a", array_row(loads, load_rows[0], load_dummy, load) + [
+            gap, mirror_dummy, mirror("cmfbshift", "cmfb"), mirror("cmrefshift", "cmref"), mirror("stage1p", "cmfb"),
+            mirror("stage1n", "cmfb"), mirror("cmrefshift", "cmref"), mirror("cmfbshift", "cmfb"), mirror("cmfbshift", "cmfb"),
+            mirror("cmrefshift", "cmref"), mirror_dummy], ring="n"),
+        Row("loads_b", array_row(loads, load_rows[1], load_dummy, load) + [
+            gap, mirror_dummy, mirror("cmrefshift", "cmref"), mirror("cmfbshift", "cmfb"), mirror("stage1n", "cmfb"),
+            mirror("stage1p", "cmfb"), mirror("cmfbshift", "cmfb"), mirror("cmrefshift", "cmref"),
+            unit_of("kick_source", "vdd", "kick", "cmref"), mirror_dummy], ring="n"),
+        # second-stage halves common-centroid
+        Row("loads_c", array_row(loads, load_rows[2], load_dummy, load) + [
+            gap, output("outp", "stage1p"), output("outn", "stage1n"), output("outn", "stage1n"), output("outp", "stage1p")],
             ring="n"),
     ]
 

@@ -1,23 +1,36 @@
 .subckt ota inp inn outp outn vcm boost nbias ncas pbias stage1p stage1n kick vdd vss
 * stage1p, stage1n and kick are pins only so that the benches can probe them in the drawn core
 * The m copies of a device share one mismatch draw, and mult = m scales it to their total gate area.
+* The output common mode sits where the CMFB makes up the current error between the tail, the
+* loads and their reference, and 35 uS of CM transconductance turns each 0.1 uA of it into 3 mV.
+* Every mirror device in that balance is therefore drawn from a large unit: NMOS 12/5 at 5 uA,
+* PMOS 9/6 at 4 uA and CMFB PMOS 3/4 at 2 uA. The tail's 0.19 V at ss_cold holds the NMOS at
+* gm/ID 14, and the loads' 0.46 V of VSD at ff_hot holds the PMOS at 6.
 * INPUT PAIR
 XM1P stage1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1.5 m=2 mult=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; 20 uA at gm/ID 17, 42 um2 a side for offset and flicker
 XM1N stage1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1.5 m=2 mult=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; as XM1P
-XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 m=8 mult=8 ad=1.305 as=1.305 pd=9.58 ps=9.58  ; 40 uA, eight 5 uA units at gm/ID 14, L 2
+XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=5 m=8 mult=8 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 40 uA, eight NMOS units
+
+* LOAD REFERENCE
+* The 40 uA branch that sets pbias sits here, beside the tail and the loads that it must match.
+XMN1 pmirror nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=5 m=8 mult=8 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 40 uA, as XMT
+XMN1C pbias vcm pmirror vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1.5 m=4 mult=4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; gate on vcm, holds XMN1 at the tail's drain voltage
+XMP1 pshift pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=6 m=10 mult=10 ad=2.61 as=2.61 pd=18.58 ps=18.58  ; ten PMOS units
+
+XRP1 pshift pbias vss sky130_fd_pr__res_high_po w=0.35 l=5.2  ; 5.2 kohm, sets XMP1's VSD 0.2 V under its VSG, as the loads'
 
 * FIRST-STAGE LOADS
-* no cascode, because the loads' 0.5 to 0.8 V of VSD leaves no room for one
-XM3P stage1p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 m=8 mult=8 ad=0.928 as=0.928 pd=6.98 ps=6.98  ; 16 uA at gm/ID 8, L 2 for gain
-XM3N stage1n pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 m=8 mult=8 ad=0.928 as=0.928 pd=6.98 ps=6.98  ; as XM3P
-XM4P stage1p cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 m=2 mult=2 ad=0.783 as=0.783 pd=5.98 ps=5.98  ; 4 uA at balance, 0.4 of XMDA
-XM4N stage1n cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 m=2 mult=2 ad=0.783 as=0.783 pd=5.98 ps=5.98  ; as XM4P
+* no cascode, because the loads' 0.46 to 0.8 V of VSD leaves no room for one
+XM3P stage1p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=6 m=4 mult=4 ad=2.61 as=2.61 pd=18.58 ps=18.58  ; 16 uA, four PMOS units
+XM3N stage1n pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=6 m=4 mult=4 ad=2.61 as=2.61 pd=18.58 ps=18.58  ; as XM3P
+XM4P stage1p cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 4 uA at balance, two CMFB units
+XM4N stage1n cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; as XM4P
 
 * SECOND STAGE
 XM5P outp stage1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 ad=16.24 as=16.24 pd=112.6 ps=112.6  ; 50 uA at gm/ID 9.8, gm2 490 uS, L 1 for gain
 XM5N outn stage1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 ad=16.24 as=16.24 pd=112.6 ps=112.6  ; as XM5P
-XM6P sinkp nbias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 m=10 mult=10 ad=1.305 as=1.305 pd=9.58 ps=9.58  ; 50 uA, ten units
-XM6N sinkn nbias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 m=10 mult=10 ad=1.305 as=1.305 pd=9.58 ps=9.58  ; as XM6P
+XM6P sinkp nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=5 m=10 mult=10 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 50 uA, ten NMOS units
+XM6N sinkn nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=5 m=10 mult=10 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; as XM6P
 XM7P outp ncas sinkp vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.5 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; cascode at gm/ID 12
 XM7N outn ncas sinkn vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.5 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; as XM7P
 
@@ -57,13 +70,16 @@ XCBN8 boostn outn sky130_fd_pr__cap_mim_m3_1 w=27.29 l=27.29  ; as XCBP1
 * The pair's half transconductance times the 0.4 mirror gives 35 uS of CM transconductance.
 XRSP outp sense vss sky130_fd_pr__res_high_po w=0.35 l=300  ; 300 kohm
 XRSN outn sense vss sky130_fd_pr__res_high_po w=0.35 l=300  ; as XRSP
-XCSP outp sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7  ; 0.1 pF, keeps the divider flat past the CM crossover
-XCSN outn sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7  ; as XCSP
+XCSP outp sense sky130_fd_pr__cap_mim_m3_1 w=14 l=14  ; 0.4 pF, against XMEA's gate keeps the divider flat through the CM crossover
+XCSN outn sense sky130_fd_pr__cap_mim_m3_1 w=14 l=14  ; as XCSP
 XMEA cmfb sense cmtail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1.5 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; input pair's unit, 10 uA at gm/ID 17
 XMEB cmref vcm cmtail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1.5 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; matched to XMEA
-XMET cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 m=4 mult=4 ad=1.305 as=1.305 pd=9.58 ps=9.58  ; 20 uA
-XMDA cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 m=5 mult=5 ad=0.783 as=0.783 pd=5.98 ps=5.98  ; 10 uA at gm/ID 10, five units
-XMDB cmref cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 m=5 mult=5 ad=0.783 as=0.783 pd=5.98 ps=5.98  ; keeps XMEB's drain at XMEA's
+XMET cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=5 m=4 mult=4 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 20 uA, four NMOS units
+XMDA cmfbshift cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 m=5 mult=5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 10 uA, five CMFB units
+XMDB cmrefshift cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 m=5 mult=5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; keeps XMEB's drain at XMEA's
+
+XRDA cmfbshift cmfb vss sky130_fd_pr__res_high_po w=0.35 l=20  ; 20 kohm, sets XMDA's VSD 0.2 V under its VSG, as XM4P/N's
+XRDB cmrefshift cmref vss sky130_fd_pr__res_high_po w=0.35 l=20  ; as XRDA
 
 * START-UP
 * With the pair's gates and the outputs at 0 V the loop holds itself dead. XMKP copies a fifth
@@ -71,8 +87,8 @@ XMDB cmref cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 m=5 mult=5 ad=0.7
 * common mode is 35 to 50 mV below vcm and the pair has taken most of the CMFB tail. It then
 * pulls both second-stage gates down until the outputs come up. A fixed threshold near 0.4 V
 * would not leave the dead state, because the pair is still starved at that common mode.
-XMKP kick cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.783 as=0.783 pd=5.98 ps=5.98  ; one unit of XMDB, 2 uA at balance
-XMKN kick nbias vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=2 ad=0.783 as=0.783 pd=5.98 ps=5.98  ; 2.8 uA in saturation
+XMKP kick cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; one CMFB unit, 2 uA at balance
+XMKN kick nbias vss vss sky130_fd_pr__nfet_01v8 w=6.7 l=5 ad=1.943 as=1.943 pd=13.98 ps=13.98  ; 2.8 uA in saturation, 0.56 of an NMOS unit
 XMSP stage1p kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; off with kick at 0.1 V, L 2 limits the kick
 XMSN stage1n kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as XMSP
 .ends
