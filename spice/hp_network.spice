@@ -30,35 +30,36 @@ XCFP sump outn sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85  ; one unit, gain 10, 
 XCFN sumn outp sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * FEEDBACK RESISTORS
-* Twelve 120 um segments of 0.35 um make 10.62 Mohm at tt. The model narrows the body to
-* 0.271 um (weff 0.294 um less the crowding term), so 4110 drawn squares act as 5310.
+* Twelve 135 um segments of 0.35 um make 11.95 Mohm at tt, which holds the settled corner at
+* 4.1 kHz or less at the fast corners. The model narrows the body to 0.271 um (weff 0.294 um
+* less the crowding term), so 4629 drawn squares act as 5978.
 * ngspice drops this resistor's temperature coefficients, so every bench sets them again on the
 * segments' bodies (benches/rf_temperature.spice).
-XRFP0 sump rfp1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120  ; 885 kohm, 2000 ohm/sq body
-XRFP1 rfp1 rfp2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFP2 rfp2 rfp3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFP3 rfp3 rfp4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFP4 rfp4 rfp5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFP5 rfp5 rfp6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFP6 rfp6 rfp7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFP7 rfp7 rfp8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFP8 rfp8 rfp9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFP9 rfp9 rfp10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFP10 rfp10 rfp11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFP11 rfp11 outn vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
+XRFP0 sump rfp1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135  ; 996 kohm, 2000 ohm/sq body
+XRFP1 rfp1 rfp2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFP2 rfp2 rfp3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFP3 rfp3 rfp4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFP4 rfp4 rfp5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFP5 rfp5 rfp6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFP6 rfp6 rfp7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFP7 rfp7 rfp8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFP8 rfp8 rfp9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFP9 rfp9 rfp10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFP10 rfp10 rfp11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFP11 rfp11 outn vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
 
-XRFN0 sumn rfn1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120  ; 885 kohm, 2000 ohm/sq body
-XRFN1 rfn1 rfn2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFN2 rfn2 rfn3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFN3 rfn3 rfn4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFN4 rfn4 rfn5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFN5 rfn5 rfn6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFN6 rfn6 rfn7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFN7 rfn7 rfn8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFN8 rfn8 rfn9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFN9 rfn9 rfn10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFN10 rfn10 rfn11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
-XRFN11 rfn11 outp vss sky130_fd_pr__res_xhigh_po w=0.35 l=120
+XRFN0 sumn rfn1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135  ; 996 kohm, 2000 ohm/sq body
+XRFN1 rfn1 rfn2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFN2 rfn2 rfn3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFN3 rfn3 rfn4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFN4 rfn4 rfn5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFN5 rfn5 rfn6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFN6 rfn6 rfn7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFN7 rfn7 rfn8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFN8 rfn8 rfn9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFN9 rfn9 rfn10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFN10 rfn10 rfn11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+XRFN11 rfn11 outp vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
 
 * WIRE LOAD
 * estimated until the block is drawn. The kit's MIM model has no bottom-plate parasitic, so each
