@@ -30,7 +30,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(xdut.vcm) v(reset) v(xdut.sump) v(xdut.sumn) v(xdut.xcore.kick)
-tran 2n 20u
+tran 10n 20u
 let vocm = (v(outp) + v(outn)) / 2
 let vocm_start_v = vocm[0]
 print vocm_start_v

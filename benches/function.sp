@@ -22,7 +22,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(reset)
-tran 2n 48u
+tran 10n 48u
 meas tran release2 when v(reset)=$&half_vdd fall=2
 let release2_us = release2 * 1e6
 print release2_us

@@ -212,14 +212,31 @@ def harmonic_dbc(time, values, fundamental, start, periods, order=3):
 
 # BENCHES
 
+# A dead or railed channel shows no differential output either, so a residual is only read from
+# a channel whose output common mode is at its reference.
+ALIVE_CM_V = 0.1
+
+
+def alive_residual_in_mv(time, vdiff, cm_error, instant):
+    """The residual at the instant, from a channel whose outputs sit at their common mode."""
+    error = value_at(time, cm_error, instant)
+    if abs(error) > ALIVE_CM_V:
+        raise MeasureError(f"output common mode {error * 1e3:.0f} mV from vcm at {instant:g} s: "
+                           f"the channel is not working")
+    return residual_in_mv(time, vdiff, instant)
+
+
 def step(folder):
-    table = read_table(folder / "step.data", ["time", "vdiff"])
-    print(f"residual_in_mv = {residual_in_mv(table['time'], table['vdiff'], table['time'][-1]):.6g}")
+    table = read_table(folder / "step.data", ["time", "vdiff", "cm_error"])
+    stop = table["time"][-1]
+    print(f"residual_in_mv = {alive_residual_in_mv(table['time'], table['vdiff'], table['cm_error'], stop):.6g}")
 
 
 def offset(folder):
-    table = read_table(folder / "offset.data", ["time", "vdiff"])
-    print(f"vout_os_mv = {output_offset_mv(table['time'], table['vdiff'], table['time'][-1]):.6g}")
+    table = read_table(folder / "offset.data", ["time", "vdiff", "cm_error"])
+    stop = table["time"][-1]
+    print(f"vout_os_mv = {output_offset_mv(table['time'], table['vdiff'], stop):.6g}")
+    print(f"vocm_error_mv = {output_offset_mv(table['time'], table['cm_error'], stop):.6g}")
 
 
 TESTMODE_COMMON = (27e-6, 28e-6)                  # both outputs at vdd/2
@@ -255,6 +272,11 @@ def powerup(folder):
 def deadstart(folder):
     table = read_table(folder / "deadstart.data", ["time", "outp", "outn", "vcm"])
     print(f"cm_error_dead_mv = {final_cm_error_mv(table):.6g}")
+
+
+def rearm(folder):
+    table = read_table(folder / "rearm.data", ["time", "outp", "outn", "vcm"])
+    print(f"cm_error_rearm_mv = {final_cm_error_mv(table):.6g}")
 
 
 def function(folder):
@@ -310,7 +332,7 @@ def hd3(folder):
 
 
 BENCHES = {"step": step, "offset": offset, "testmode": testmode, "powerup": powerup, "deadstart": deadstart,
-           "function": function, "ac": ac, "hd3": hd3, "stability": stability}
+           "rearm": rearm, "function": function, "ac": ac, "hd3": hd3, "stability": stability}
 
 
 def main():

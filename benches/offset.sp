@@ -24,12 +24,13 @@ Vinn inn_source 0 0.9
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(outp) v(outn) v(reset)
-tran 2n 18u
+save v(outp) v(outn) v(reset) v(xdut.vcm)
+tran 10n 18u
 meas tran release1 when v(reset)=$&half_vdd fall=1
 let release1_us = release1 * 1e6
 print release1_us
 let vdiff = v(outp) - v(outn)
-wrdata offset.data vdiff
+let cm_error = (v(outp) + v(outn)) / 2 - v(xdut.vcm)
+wrdata offset.data vdiff cm_error
 .endc
 .end

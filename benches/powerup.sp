@@ -24,7 +24,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(xdut.vcm) i(Vdd) v(reset) v(xdut.xcore.kick)
-tran 2n 22u uic
+tran 10n 22u uic
 meas tran release1 when v(reset)=$&half_vdd fall=1
 let release1_us = release1 * 1e6
 print release1_us

@@ -1,8 +1,11 @@
 * CLOCK AND PINS
-* a first strobe releases the power-up reset, CW-on comes at t_cw
+* a first strobe releases the power-up reset, CW-on comes at t_cw, and rst_n is pulsed low for
+* 1 us at t_rearm (by default after every run ends)
+.param t_rearm = 1
 Vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
 Rclk clk_source clk 50
-Vrst rst_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
+Vrst rst_source 0 pwl(0 0 0.2u 0 0.201u {vdd} {t_rearm} {vdd} {t_rearm + 1n} 0 {t_rearm + 1u} 0
++ {t_rearm + 1.001u} {vdd})
 Rrst rst_source rst_n 50
 Vcw cw_source 0 pwl(0 0 0.5u 0 0.501u {vdd} 1u {vdd} 1.001u 0
 + {t_cw} 0 {t_cw + 1n} {vdd} {t_cw + 0.5u} {vdd} {t_cw + 0.501u} 0)

@@ -98,7 +98,7 @@ Cw_pbias pbias 0 20f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(outp) v(outn) v(outp_ota) v(outn_ota) v(vcm) i(vprobe_p) i(vprobe_n) i(vmeter_out)
+save v(outp) v(outn) v(outp_ota) v(outn_ota) v(vcm) v(sump) v(sumn) i(vprobe_p) i(vprobe_n) i(vmeter_out)
 + v(meter_sum) v(xmeter.inner)
 let supply = @vdd[dc]
 let rf_tc1 = -1.47e-3 - 5e-7 * rf_rs
@@ -132,9 +132,23 @@ foreach state 1 2 3 4 5
   alter vtest_out_en dc = $&enable_level
 
   * OPERATING POINT
-  * a wrong or dead operating point would give margins of a circuit that does not exist
+  * A wrong or dead operating point would give margins of a circuit that does not exist. Where
+  * the first point is off its branch, source stepping and then a transient operating point are
+  * tried, as in benches/op_start.spice.
   op
   let vocm = (v(outp) + v(outn)) / 2
+  let op_off = max(abs(vocm - v(vcm)), max(abs(v(sump) - vocm), abs(v(sumn) - vocm)))
+  if op_off gt 0.02
+    option gminsteps=0
+    op
+    let vocm = (v(outp) + v(outn)) / 2
+    let op_off = max(abs(vocm - v(vcm)), max(abs(v(sump) - vocm), abs(v(sumn) - vocm)))
+  end
+  if op_off gt 0.02
+    optran 0 0 0 100n 100u 0
+    op
+    let vocm = (v(outp) + v(outn)) / 2
+  end
   let cm_offset = abs(vocm - v(vcm))
   if cm_offset gt 0.05
     echo "error: state $state settles with the output common mode $&vocm V against vcm $&v(vcm) V"

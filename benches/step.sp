@@ -7,6 +7,8 @@ rishold residual of a 300 mV step
 .param t_cw = 18u
 .param test_mode = 0
 .param reset_cycles = 63
+.param step_delay = 0
+.param step_edge = 100n
 
 * SUPPLY AND REFERENCE CURRENT
 * the reference has its own supply, so that idd holds the channel alone
@@ -15,9 +17,10 @@ Vref_supply vref 0 {vdd}
 Iref vref iref 10u
 
 * MIXER OUTPUT
-* the jammer step arrives with CW-on, after the power-up reset has been released once
-Vinp inp_source 0 pwl(0 0.9 {t_cw} 0.9 {t_cw + 100n} 1.05)
-Vinn inn_source 0 pwl(0 0.9 {t_cw} 0.9 {t_cw + 100n} 0.75)
+* the jammer step starts step_delay after CW-on (before it if negative) and takes step_edge to
+* reach its full size. A step that starts before about 16.4 us lands in the power-up reset.
+Vinp inp_source 0 pwl(0 0.9 {t_cw + step_delay} 0.9 {t_cw + step_delay + step_edge} 1.05)
+Vinn inn_source 0 pwl(0 0.9 {t_cw + step_delay} 0.9 {t_cw + step_delay + step_edge} 0.75)
 
 .csparam half_vdd = {vdd / 2}
 
@@ -25,8 +28,8 @@ Vinn inn_source 0 pwl(0 0.9 {t_cw} 0.9 {t_cw + 100n} 0.75)
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(outp) v(outn) v(reset) v(xdut.xcore.kick)
-tran 2n 33u
+save v(outp) v(outn) v(reset) v(xdut.xcore.kick) v(xdut.vcm)
+tran 10n 33u
 
 * RELEASE TIMES
 meas tran release1 when v(reset)=$&half_vdd fall=1
@@ -45,7 +48,8 @@ print kick_max_v kick_settled_v
 
 * OUTPUT
 let vdiff = v(outp) - v(outn)
-wrdata step.data vdiff
+let cm_error = vocm - v(xdut.vcm)
+wrdata step.data vdiff cm_error
 meas tran vout_reset find vdiff at=21.9u
 meas tran vout_release find vdiff when v(reset)=$&half_vdd fall=2
 let vout_reset_mv = vout_reset * 1e3

@@ -37,7 +37,7 @@ set wr_singlescale
 save v(outp) v(outn) v(test_outp) v(test_outn) v(reset) v(test_out_en)
 save @m.xdut.xmux.xnop.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xmux.xpop.msky130_fd_pr__pfet_01v8_lvt[gds]
 save @m.xdut.xmux.xntp.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xmux.xptp.msky130_fd_pr__pfet_01v8_lvt[gds]
-tran 2n 32u
+tran 10n 32u
 meas tran release2 when v(reset)=$&half_vdd fall=2
 meas tran enable2 when v(test_out_en)=$&half_vdd rise=2
 let enable_delay_ns = (enable2 - release2) * 1e9

@@ -97,11 +97,13 @@ def loop_block(folder, header, netlist, first):
     return sample, fitted, rms
 
 
-def transistors(running):
-    """The step bench's residual from a finished run on this netlist, in V."""
-    run_folder, _ = running.finish()
-    table = measure.read_table(run_folder / "step.data", ["time", "vdiff"])
-    return measure.residual_in_mv(table["time"], table["vdiff"], table["time"][-1]) * 1e-3
+def transistors(folder, header, netlist, cycles):
+    """The step bench's residual on this netlist at a reset length, in V."""
+    run_folder, _ = decks.run("step.sp", folder, header, netlist, params={"reset_cycles": cycles},
+                              tag=f"step_{cycles}")
+    table = measure.read_table(run_folder / "step.data", ["time", "vdiff", "cm_error"])
+    return measure.alive_residual_in_mv(table["time"], table["vdiff"], table["cm_error"],
+                                        table["time"][-1]) * 1e-3
 
 
 def eye_samples(loop, sample, window):
@@ -139,27 +141,18 @@ def main():
 
     # TRANSISTORS
     # Only the mismatch samples are held against the transistors, so the nominal run of each
-    # corner, which serves the eye, leaves the step runs out. The two step runs start first and
-    # run beside the block runs and the fit, because they take most of this bench's time.
-    steps = {}
-    try:
-        if sampled:
-            steps = {cycles: decks.Running("step.sp", folder, header, netlist,
-                                           params={"reset_cycles": cycles}, tag=f"step_{cycles}")
-                     for cycles in RESET_CYCLES}
-        printed = model_figures(folder, header, netlist, temperature)
-        if steps:
-            worst = 0.0
-            for cycles, running in steps.items():
-                measured = transistors(running)
-                ratio = agreement(printed[f"residual_model_{cycles}_mv"] * 1e-3, measured)
-                printed[f"residual_transistors_{cycles}_mv"] = measured * 1e3
-                printed[f"agreement_{cycles}"] = ratio
-                worst = max(worst, ratio)
-            printed["agreement"] = worst
-    finally:
-        for running in steps.values():
-            running.stop()
+    # corner, which serves the eye, leaves the step runs out. Every deck runs after the one before,
+    # so that this bench takes one core like the others.
+    printed = model_figures(folder, header, netlist, temperature)
+    if sampled:
+        worst = 0.0
+        for cycles in RESET_CYCLES:
+            measured = transistors(folder, header, netlist, cycles)
+            ratio = agreement(printed[f"residual_model_{cycles}_mv"] * 1e-3, measured)
+            printed[f"residual_transistors_{cycles}_mv"] = measured * 1e3
+            printed[f"agreement_{cycles}"] = ratio
+            worst = max(worst, ratio)
+        printed["agreement"] = worst
 
     for name, value in printed.items():
         if not math.isfinite(value):

@@ -86,11 +86,6 @@ class Running:
             raise SimulationError(f"{self.deck}: ngspice failed, see {self.log_path}")
         return self.folder, log
 
-    def stop(self):
-        if self.process.poll() is None:
-            self.process.kill()
-            self.process.wait()
-
 
 def run(deck, folder, header, netlist, params=None, tag=None):
     """Run one deck in a folder of its own and return that folder and the log's text."""

@@ -199,9 +199,33 @@ def test_bench_entry_fails_on_missing_file(tmp_path, bench):
 
 
 def test_step_entry_reads_last_point(tmp_path, capsys):
-    write(tmp_path / "step.data", ["time", "vdiff"], [TIME, np.where(TIME < 19e-6, 0.5, -8e-3)])
+    write(tmp_path / "step.data", ["time", "vdiff", "cm_error"],
+          [TIME, np.where(TIME < 19e-6, 0.5, -8e-3), np.where(TIME < 19e-6, -0.5, 0.004)])
     m.step(tmp_path)
     assert capsys.readouterr().out.strip() == "residual_in_mv = 0.8"
+
+
+@pytest.mark.parametrize("level", [-0.9, -0.15, 0.15, 0.9])
+def test_step_entry_fails_on_a_dead_or_railed_channel(tmp_path, level):
+    write(tmp_path / "step.data", ["time", "vdiff", "cm_error"],
+          [TIME, np.full_like(TIME, 1e-6), np.full_like(TIME, level)])
+    with pytest.raises(m.MeasureError, match="not working"):
+        m.step(tmp_path)
+
+
+def test_offset_entry_keeps_both_signs(tmp_path, capsys):
+    write(tmp_path / "offset.data", ["time", "vdiff", "cm_error"],
+          [TIME, np.full_like(TIME, -4e-3), np.where(TIME < 19e-6, -0.3, 7e-3)])
+    m.offset(tmp_path)
+    assert capsys.readouterr().out.split() == ["vout_os_mv", "=", "-4", "vocm_error_mv", "=", "7"]
+
+
+def test_rearm_entry_takes_the_last_microsecond(tmp_path, capsys):
+    high = np.where(TIME < 19e-6, 1.1, 0.83)
+    write(tmp_path / "rearm.data", ["time", "outp", "outn", "vcm"],
+          [TIME, high, high - 0.02, np.full_like(TIME, 0.81)])
+    m.rearm(tmp_path)
+    assert capsys.readouterr().out.split() == ["cm_error_rearm_mv", "=", "10"]
 
 
 def test_powerup_entry_reports_latched_output(tmp_path, capsys):

@@ -214,8 +214,9 @@ def test_printed_values_must_be_there_and_numbers():
 def test_bench_timing_matches_the_decks():
     step = (ROOT / "benches" / "step.sp").read_text()
     assert re.search(r"\.param t_cw = 18u", step)
-    assert re.search(r"tran 2n 33u", step)
-    assert re.search(r"pwl\(0 0\.9 \{t_cw\} 0\.9 \{t_cw \+ 100n\} 1\.05\)", step)
+    assert re.search(r"tran 10n 33u", step)
+    assert re.search(r"\.param step_delay = 0\n", step) and re.search(r"\.param step_edge = 100n\n", step)
+    assert re.search(r"pwl\(0 0\.9 \{t_cw \+ step_delay\} 0\.9 \{t_cw \+ step_delay \+ step_edge\} 1\.05\)", step)
     sequence = (ROOT / "benches" / "sequence.spice").read_text()
     assert "pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)" in sequence
     assert bench.STROBE == 18e-6 and bench.INSTANT == 33e-6 and bench.STEP == 0.3
