@@ -2,13 +2,29 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all gmid rtl seq-bench seq-flow model-records layout plot test signoff check step headroom crossed montecarlo clean
+.PHONY: all packages gmid rtl seq-bench seq-flow model-records layout plot test signoff check step headroom crossed \
+  montecarlo arrival clean
 
-all: gmid rtl layout
+all: packages gmid rtl layout
+
+# PYTHON PACKAGES
+# from PyPI on a machine that lacks them; the stamp keeps this to one import check per build folder
+PYTHON_PACKAGES := numpy scipy matplotlib pytest gdstk
+PACKAGES_STAMP := $(BUILD)/python_packages.stamp
+IMPORT_CHECK := $(PYTHON) -c 'import importlib, sys; [importlib.import_module(name) for name in sys.argv[1:]]'
+
+packages: $(PACKAGES_STAMP)
+
+$(PACKAGES_STAMP):
+	@mkdir -p $(dir $@)
+	@$(IMPORT_CHECK) $(PYTHON_PACKAGES) 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore $(PYTHON_PACKAGES)
+	$(IMPORT_CHECK) $(PYTHON_PACKAGES)
+	@touch $@
 
 gmid: $(BUILD)/gmid/flicker.csv
 
-$(BUILD)/gmid/flicker.csv: gmid/sweep.py gmid/extract.py
+$(BUILD)/gmid/flicker.csv: gmid/sweep.py gmid/extract.py | $(PACKAGES_STAMP)
 	$(PYTHON) gmid/sweep.py --out $(BUILD)/gmid
 
 # SEQUENCER FOR D_COSIM
@@ -23,19 +39,19 @@ $(SEQ_VVP): $(SEQ_SOURCES)
 
 # SEQUENCER BENCH
 # the Icarus bench against its reference model, as signoff runs it; the logs go to build/seq_bench
-seq-bench:
+seq-bench: | $(PACKAGES_STAMP)
 	$(PYTHON) scripts/seq_bench.py --iverilog $(IVERILOG)
 
 # SEQUENCER FLOW
 # the stock OpenROAD flow to detailed route in build/seq_flow, timed at its slow and fast corners
-seq-flow:
+seq-flow: | $(PACKAGES_STAMP)
 	$(PYTHON) flow/seq_flow.py
 
 # LAYOUT
 # the script regenerates its devices with Magic only when their list changes, so it always runs
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-layout:
+layout: | $(PACKAGES_STAMP)
 	$(PYTHON) layout/core.py $(BUILD)/gds/core.gds
 
 plot: layout
@@ -94,6 +110,26 @@ montecarlo: all
 	$(PYTHON) scripts/montecarlo.py signoff/rishold.toml $(BUILD)/montecarlo $(MONTECARLO_BENCHES) \
 	  --log $(BUILD)/montecarlo.log
 
+# JAMMER ARRIVAL
+# outside CI; the residual against the jammer's arrival, as 100 ns steps delayed from CW-on (negative
+# is before it) and as slow ramps from CW-on. The opening of the reset lies near 4.1 us after CW-on.
+# signoff's exit status is not taken, because a missed point is a result: the script fails where a
+# point has no value
+STEP_DELAYS ?= -1.5u,-0.5u,0,1u,2.4u,2.5u,2.6u,2.7u,2.8u,2.9u,3u,3.1u,3.2u,3.3u,3.4u,3.6u,3.8u
+RAMP_EDGES ?= 1u,3u,5u
+ARRIVAL_SIM = signoff sim signoff/rishold.toml step --corner $(CORNERS) --samples $(SAMPLES) -j $(JOBS)
+
+arrival: CORNERS = tt,ss_hot
+arrival: SAMPLES = 3
+arrival: JOBS = 2
+arrival: all
+	@mkdir -p $(BUILD)/arrival
+	rm -f $(BUILD)/arrival/table.md
+	$(ARRIVAL_SIM) --at step_delay=$(STEP_DELAYS) --out $(BUILD)/arrival/steps 2>&1 | tee $(BUILD)/arrival/steps.log
+	$(ARRIVAL_SIM) --at step_edge=$(RAMP_EDGES) --out $(BUILD)/arrival/ramps 2>&1 | tee $(BUILD)/arrival/ramps.log
+	$(PYTHON) scripts/arrival.py $(BUILD)/arrival/table.md --corners $(CORNERS) --samples $(SAMPLES) \
+	  --sweep $(BUILD)/arrival/steps step_delay=$(STEP_DELAYS) --sweep $(BUILD)/arrival/ramps step_edge=$(RAMP_EDGES)
+
 # MODEL RECORDS
 # outside CI; the model bench at tt and at ss_hot, whose residual at the short reset is the
 # largest, then the reset-length sweep, the step sizes and the FM0 eye from its parameters
@@ -102,7 +138,7 @@ model-records: all
 	$(PYTHON) scripts/model_records.py $(BUILD)/model/spec/model/tt $(BUILD)/model/spec/model/ss_hot \
 	  --plot $(BUILD)/residual_vs_reset.png --eye $(BUILD)/fm0_eye.png | tee $(BUILD)/model_records.log
 
-test:
+test: | $(PACKAGES_STAMP)
 	$(PYTHON) -m pytest -q tests
 
 clean:
