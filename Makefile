@@ -28,14 +28,22 @@ $(BUILD)/gmid/flicker.csv: gmid/sweep.py gmid/extract.py | $(PACKAGES_STAMP)
 	$(PYTHON) gmid/sweep.py --out $(BUILD)/gmid
 
 # SEQUENCER FOR D_COSIM
+# The benches whose channel starts at its operating point (step, offset, function, testmode, hd3
+# and the model's) run a build with a 64-period power-up hold, which the first strobe's count
+# outlasts anyway. The power-up, dead-start and re-arm benches run the product's 256 periods.
 SEQ_SOURCES := rtl/rishold_seq.sv rtl/rishold_seq_cosim.v
 SEQ_VVP := $(BUILD)/rtl/rishold_seq.vvp
+SEQ_VVP_SHORT_HOLD := $(BUILD)/rtl/rishold_seq_short_hold.vvp
 
-rtl: $(SEQ_VVP)
+rtl: $(SEQ_VVP) $(SEQ_VVP_SHORT_HOLD)
 
 $(SEQ_VVP): $(SEQ_SOURCES)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s rishold_seq_cosim -o $@ $(SEQ_SOURCES)
+
+$(SEQ_VVP_SHORT_HOLD): $(SEQ_SOURCES)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -s rishold_seq_cosim -P rishold_seq_cosim.POWERUP_CYCLES=64 -o $@ $(SEQ_SOURCES)
 
 # SEQUENCER BENCH
 # the Icarus bench against its reference model, as signoff runs it; the logs go to build/seq_bench

@@ -3,6 +3,7 @@ rishold start-up from the dead state at full supply
 .include channel.spice
 .include rf_temperature.spice
 .include sequence.spice
+.include sequencer_hold.spice
 .param t_cw = 30u
 .param test_mode = 0
 .param reset_cycles = 63

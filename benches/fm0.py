@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-STROBE_US = 18.0        # CW-on, as in the deck
+STROBE_US = 6.0        # CW-on, as in the deck
 STEP_MV = 300.0
 COMMON_MODE = 0.9
 EDGE = 100e-9

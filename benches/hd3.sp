@@ -3,6 +3,7 @@ rishold third harmonic at 400 mVpp output
 .include channel.spice
 .include rf_temperature.spice
 .include sequence.spice
+.include sequencer_short_hold.spice
 .include start.spice
 .param t_cw = 60u
 .param test_mode = 0
@@ -14,18 +15,18 @@ Vref_supply vref 0 {vdd}
 Iref vref iref 10u
 
 * MIXER OUTPUT
-* 40 mVpp differential from 18 us, after the power-up reset is released
-Vinp inp_source 0 sin(0.9 10m 100k 18u)
-Vinn inn_source 0 sin(0.9 -10m 100k 18u)
+* 40 mVpp differential from 6 us, after the first reset is released
+Vinp inp_source 0 sin(0.9 10m 100k 6u)
+Vinn inn_source 0 sin(0.9 -10m 100k 6u)
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn)
-tran 5n 58u
+tran 10n 46u
 let vdiff = v(outp) - v(outn)
-meas tran vout_pp pp vdiff from=28u to=58u
+meas tran vout_pp pp vdiff from=16u to=46u
 let vout_pp_mv = vout_pp * 1e3
 print vout_pp_mv
 wrdata hd3.data vdiff

@@ -239,8 +239,8 @@ def offset(folder):
     print(f"vocm_error_mv = {output_offset_mv(table['time'], table['cm_error'], stop):.6g}")
 
 
-TESTMODE_COMMON = (27e-6, 28e-6)                  # both outputs at vdd/2
-TESTMODE_LEVEL = ((29e-6, 30e-6), (31e-6, 32e-6))  # one output, then the other, at 0.9 V
+TESTMODE_COMMON = (15e-6, 16e-6)                  # both outputs at vdd/2
+TESTMODE_LEVEL = ((17e-6, 18e-6), (19e-6, 20e-6))  # one output, then the other, at 0.9 V
 
 
 def testmode(folder):
@@ -325,7 +325,7 @@ def stability(folder):
 
 def hd3(folder):
     table = read_table(folder / "hd3.data", ["time", "vdiff"])
-    # the last three periods, from 28 us, a period after the tone starts
+    # the last three periods, from 16 us, a period after the tone starts
     periods = 3
     start = table["time"][-1] - periods / 100e3
     print(f"hd3_dbc = {harmonic_dbc(table['time'], table['vdiff'], 100e3, start, periods):.4g}")

@@ -1,7 +1,7 @@
 rishold model block: sequencer and kit buffers, reset edges against the clock
 .include ../spice/seq_buffers.spice
 .include ../spice/switch_driver.spice
-.param t_cw = 18u
+.param t_cw = 6u
 .param reset_cycles = 7
 
 * SUPPLY
@@ -10,6 +10,7 @@ Vdd vdd 0 {vdd}
 * SEQUENCER
 * the channel benches' pins and converters, with the kit buffers and the switch driver
 .include sequence.spice
+.include sequencer_short_hold.spice
 .param test_mode = 0
 Xbuffers reset_a test_a test_out_en_a reset test test_out_en vdd 0 seq_buffers
 Xdrv reset ph phb dph dphb vdd 0 switch_driver
@@ -28,7 +29,7 @@ Ctest_out_en test_out_en 0 100f
 .control
 set num_threads=1
 save v(reset) v(clk)
-tran 1n 19u
+tran 1n 7u
 meas tran release1 when v(reset)=$&half_vdd fall=1
 meas tran close2 when v(reset)=$&half_vdd rise=2
 meas tran release2 when v(reset)=$&half_vdd fall=2

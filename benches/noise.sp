@@ -53,8 +53,9 @@ ac lin 1 100k 100k
 let cin_pf = mag(i(Vmeter_sp)) / (2 * pi * 100e3) * 1e12
 print cin_pf
 set cin_value = "$&cin_pf"
+* the spectral density is the current plot after the analysis, whose number depends on the
+* plots made before it
 noise v(outp, outn) Vinp lin 1 100k 100k
-setplot noise1
 let vn_transistors_nv = inoise_spectrum * 1e9
 
 * Rf's current noise on each summing node, referred to the input through Cin

@@ -3,6 +3,7 @@ rishold output offset after reset
 .include channel.spice
 .include rf_temperature.spice
 .include sequence.spice
+.include sequencer_short_hold.spice
 .include start.spice
 .param t_cw = 30u
 .param test_mode = 0
@@ -25,7 +26,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(reset) v(xdut.vcm)
-tran 10n 18u
+tran 10n 6u
 meas tran release1 when v(reset)=$&half_vdd fall=1
 let release1_us = release1 * 1e6
 print release1_us

@@ -3,6 +3,7 @@ rishold power-up from 0 V, then idle
 .include channel.spice
 .include rf_temperature.spice
 .include sequence.spice
+.include sequencer_hold.spice
 .param t_cw = 30u
 .param test_mode = 0
 .param reset_cycles = 63

@@ -3,6 +3,7 @@ rishold early release during a slow supply ramp, then rst_n once the supply is u
 .include channel.spice
 .include rf_temperature.spice
 .include sequence.spice
+.include sequencer_hold.spice
 .param t_ramp = 100u
 .param t_rearm = 101u
 .param t_cw = 106u

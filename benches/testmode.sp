@@ -3,8 +3,9 @@ rishold test mode DC error at the test-out pads
 .include channel.spice
 .include rf_temperature.spice
 .include sequence.spice
+.include sequencer_short_hold.spice
 .include start.spice
-.param t_cw = 18u
+.param t_cw = 6u
 .param test_mode = 1
 .param reset_cycles = 63
 
@@ -16,15 +17,15 @@ Iref vref iref 10u
 
 * MIXER OUTPUT AND TESTER
 * The tester drives the test-in pads at the common mode through its own 50 ohm. The output
-* common mode is vdd/2, so from 28 us a differential step of (1.8 V - vdd)/10 takes one output
-* to 0.9 V, and from 30 us the opposite step takes the other one there.
+* common mode is vdd/2, so from 16 us a differential step of (1.8 V - vdd)/10 takes one output
+* to 0.9 V, and from 18 us the opposite step takes the other one there.
 .param test_step = {(1.8 - vdd) / 10}
 Vinp inp_source 0 0.9
 Vinn inn_source 0 0.9
-Vtester_p tester_p 0 pwl(0 0.9 28u 0.9 28.1u {0.9 + test_step / 2} 30u {0.9 + test_step / 2}
-+ 30.1u {0.9 - test_step / 2})
-Vtester_n tester_n 0 pwl(0 0.9 28u 0.9 28.1u {0.9 - test_step / 2} 30u {0.9 - test_step / 2}
-+ 30.1u {0.9 + test_step / 2})
+Vtester_p tester_p 0 pwl(0 0.9 16u 0.9 16.1u {0.9 + test_step / 2} 18u {0.9 + test_step / 2}
++ 18.1u {0.9 - test_step / 2})
+Vtester_n tester_n 0 pwl(0 0.9 16u 0.9 16.1u {0.9 - test_step / 2} 18u {0.9 - test_step / 2}
++ 18.1u {0.9 + test_step / 2})
 Rtester_p tester_p test_inp 50
 Rtester_n tester_n test_inn 50
 
@@ -37,15 +38,15 @@ set wr_singlescale
 save v(outp) v(outn) v(test_outp) v(test_outn) v(reset) v(test_out_en)
 save @m.xdut.xmux.xnop.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xmux.xpop.msky130_fd_pr__pfet_01v8_lvt[gds]
 save @m.xdut.xmux.xntp.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xmux.xptp.msky130_fd_pr__pfet_01v8_lvt[gds]
-tran 10n 32u
+tran 10n 20u
 meas tran release2 when v(reset)=$&half_vdd fall=2
 meas tran enable2 when v(test_out_en)=$&half_vdd rise=2
 let enable_delay_ns = (enable2 - release2) * 1e9
 print enable_delay_ns
 
 * GATES AND OUTPUT COMMON MODE
-* at 28 us, with the pads connected and the outputs at vdd/2
-let common_index = mean(time le 28u) * length(time) - 1
+* at 16 us, with the pads connected and the outputs at vdd/2
+let common_index = mean(time le 16u) * length(time) - 1
 let output_gate = 1 / (@m.xdut.xmux.xnop.msky130_fd_pr__nfet_01v8_lvt[gds]
 + + @m.xdut.xmux.xpop.msky130_fd_pr__pfet_01v8_lvt[gds])
 let input_gate = 1 / (@m.xdut.xmux.xntp.msky130_fd_pr__nfet_01v8_lvt[gds]

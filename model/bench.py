@@ -20,12 +20,12 @@ import rishold_model as model  # noqa: E402
 
 # STEP BENCH
 # as benches/step.sp and benches/sequence.spice set them; tests/test_model.py reads them back
-STROBE = 18e-6
+STROBE = 6e-6
 STEP = 0.3
 STEP_EDGE = 100e-9
 PERIOD = 62.5e-9
 FIRST_EDGE = 10.5e-9    # clock source's first rising edge through vdd/2
-INSTANT = 33e-6         # 15 us after CW-on, the step deck's last point
+INSTANT = 21e-6         # 15 us after CW-on, the step deck's last point
 RESET_CYCLES = (63, 7)
 
 # LOOP BLOCK

@@ -1,5 +1,7 @@
 // Reset sequencer of the Rishold channel, timed from the CW-on strobe.
-module rishold_seq (
+module rishold_seq #(
+  parameter int unsigned POWERUP_CYCLES = 256  // 1 to 256
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cw_on,         // asynchronous, at least two periods high
@@ -51,17 +53,18 @@ module rishold_seq (
   assign strobe_rise = strobe_sync[1] && !strobe_last;
 
   // POWER-UP RESET
-  // Reset is held for 256 periods (16 us) after rst_n whatever the strobe does.
-  // From a dead start the summing nodes' common mode charges through the reset
-  // path with a time constant near 3 us, and a shorter first reset leaves the
-  // input pair starved.
+  // Reset is held for POWERUP_CYCLES periods (256, 16 us) after rst_n whatever
+  // the strobe does. From a dead start the summing nodes' common mode charges
+  // through the reset path with a time constant near 3 us, and a shorter first
+  // reset leaves the input pair starved. Only benches that start the channel at
+  // its operating point build a shorter hold.
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
       powerup_count <= 8'd0;
       powerup_done  <= 1'b0;
     end else if (!powerup_done) begin
       powerup_count <= powerup_count + 8'd1;
-      powerup_done  <= powerup_count == 8'd255;
+      powerup_done  <= powerup_count == 8'(POWERUP_CYCLES - 1);
     end
   end
 

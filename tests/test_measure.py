@@ -123,7 +123,7 @@ def test_bit_errors_count_flipped_half_bits():
 
 def test_bit_errors_need_the_whole_pattern():
     pattern = fm0.PATTERN_640K
-    time = np.linspace(0, 37e-6, 101)
+    time = np.linspace(0, 25e-6, 101)
     with pytest.raises(m.MeasureError):
         m.bit_errors(time, np.ones_like(time), pattern.start, pattern.half_bit, pattern.levels(),
                      pattern.judge_from)

@@ -213,13 +213,13 @@ def test_printed_values_must_be_there_and_numbers():
 
 def test_bench_timing_matches_the_decks():
     step = (ROOT / "benches" / "step.sp").read_text()
-    assert re.search(r"\.param t_cw = 18u", step)
-    assert re.search(r"tran 10n 33u", step)
+    assert re.search(r"\.param t_cw = 6u", step)
+    assert re.search(r"tran 10n 21u", step)
     assert re.search(r"\.param step_delay = 0\n", step) and re.search(r"\.param step_edge = 100n\n", step)
     assert re.search(r"pwl\(0 0\.9 \{t_cw \+ step_delay\} 0\.9 \{t_cw \+ step_delay \+ step_edge\} 1\.05\)", step)
     sequence = (ROOT / "benches" / "sequence.spice").read_text()
     assert "pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)" in sequence
-    assert bench.STROBE == 18e-6 and bench.INSTANT == 33e-6 and bench.STEP == 0.3
+    assert bench.STROBE == 6e-6 and bench.INSTANT == 21e-6 and bench.STEP == 0.3
     assert bench.PERIOD == 62.5e-9 and bench.FIRST_EDGE == 10.5e-9
     loop = (ROOT / "benches" / "model_loop.sp").read_text()
     assert ".param t_step = 5u" in loop
