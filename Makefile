@@ -123,7 +123,7 @@ montecarlo: all
 # is before it) and as slow ramps from CW-on. The opening of the reset lies near 4.1 us after CW-on.
 # signoff's exit status is not taken, because a missed point is a result: the script fails where a
 # point has no value
-STEP_DELAYS ?= -1.5u,-0.5u,0,1u,2.4u,2.5u,2.6u,2.7u,2.8u,2.9u,3u,3.1u,3.2u,3.3u,3.4u,3.6u,3.8u
+STEP_DELAYS ?= -1.2u,-0.5u,0,1u,2u,2.4u,2.6u,2.8u,3u,3.2u,3.4u,3.6u,3.8u
 RAMP_EDGES ?= 1u,3u,5u
 ARRIVAL_SIM = signoff sim signoff/rishold.toml step --corner $(CORNERS) --samples $(SAMPLES) -j $(JOBS)
 

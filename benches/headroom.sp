@@ -31,7 +31,8 @@ set ota_devices = ( xm1p.msky130_fd_pr__nfet_01v8_lvt xm1n.msky130_fd_pr__nfet_0
 + xm3p.msky130_fd_pr__pfet_01v8_lvt xm3n.msky130_fd_pr__pfet_01v8_lvt
 + xm4p.msky130_fd_pr__pfet_01v8_lvt xm4n.msky130_fd_pr__pfet_01v8_lvt
 + xm5p.msky130_fd_pr__pfet_01v8_lvt xm5n.msky130_fd_pr__pfet_01v8_lvt
-+ xmda.msky130_fd_pr__pfet_01v8_lvt xmdb.msky130_fd_pr__pfet_01v8_lvt )
++ xmda.msky130_fd_pr__pfet_01v8_lvt xmdb.msky130_fd_pr__pfet_01v8_lvt
++ xmn1.msky130_fd_pr__nfet_01v8 xmn1c.msky130_fd_pr__nfet_01v8_lvt xmp1.msky130_fd_pr__pfet_01v8_lvt )
 
 * IN RESET
 op
@@ -51,8 +52,21 @@ set reset_gate = $&reset_gate_kohm
 set kick_reset = $&kick_reset_v
 
 * RELEASED
+* checked for its branch as in op_start.spice, since that file checks the deck's first point only
 alter vreset_a dc = 0
 op
+let op_vocm = (v(outp) + v(outn)) / 2
+let op_off = max(abs(op_vocm - v(xdut.vcm)), max(abs(v(xdut.sump) - op_vocm), abs(v(xdut.sumn) - op_vocm)))
+if op_off gt 0.02
+  option gminsteps=0
+  op
+  let op_vocm = (v(outp) + v(outn)) / 2
+  let op_off = max(abs(op_vocm - v(xdut.vcm)), max(abs(v(xdut.sump) - op_vocm), abs(v(xdut.sumn) - op_vocm)))
+end
+if op_off gt 0.02
+  echo "error: released operating point off its branch by $&op_off V"
+  quit 1
+end
 let headroom_settled_mv = 1e3
 foreach device $ota_devices
   let margin = 1e3 * (@m.xdut.xcore.xota.{$device}[vds] - @m.xdut.xcore.xota.{$device}[vdsat])
