@@ -56,14 +56,14 @@ set kick_reset = $&kick_reset_v
 alter vreset_a dc = 0
 op
 let op_vocm = (v(outp) + v(outn)) / 2
-let op_off = max(abs(op_vocm - v(xdut.vcm)), max(abs(v(xdut.sump) - op_vocm), abs(v(xdut.sumn) - op_vocm)))
-if op_off gt 0.02
+let op_off = max(abs(op_vocm - v(xdut.vcm)), max(abs(v(xdut.sump) - op_vocm), abs(v(xdut.sumn) - op_vocm)) / 4)
+if op_off gt 0.05
   option gminsteps=0
   op
   let op_vocm = (v(outp) + v(outn)) / 2
-  let op_off = max(abs(op_vocm - v(xdut.vcm)), max(abs(v(xdut.sump) - op_vocm), abs(v(xdut.sumn) - op_vocm)))
+  let op_off = max(abs(op_vocm - v(xdut.vcm)), max(abs(v(xdut.sump) - op_vocm), abs(v(xdut.sumn) - op_vocm)) / 4)
 end
-if op_off gt 0.02
+if op_off gt 0.05
   echo "error: released operating point off its branch by $&op_off V"
   quit 1
 end

@@ -15,27 +15,30 @@
 * BRANCH CHECK
 * Newton can still fail from the guess, and the gmin stepping that follows may then land on the
 * false point, where the body's resistance has turned negative. The first point is checked, and
-* source stepping and then a 100 us transient operating point are tried in turn. The options that
+* source stepping and then a 100 us transient operating point are tried in turn. The check allows
+* the outputs 50 mV from vcm and the summing nodes 200 mV from the outputs, because junction
+* leakage through Rf's 12 Mohm moves the summing nodes some tens of millivolts at 85 C; the false
+* points lie volts away. The options that
 * found the right branch stay set, so the deck's own analyses solve the same point again.
 .control
 op
 let op_vocm = (v(outp) + v(outn)) / 2
-let op_off = max(abs(op_vocm - v(xdut.vcm)), max(abs(v(xdut.sump) - op_vocm), abs(v(xdut.sumn) - op_vocm)))
-if op_off gt 0.02
+let op_off = max(abs(op_vocm - v(xdut.vcm)), max(abs(v(xdut.sump) - op_vocm), abs(v(xdut.sumn) - op_vocm)) / 4)
+if op_off gt 0.05
   echo "operating point off its branch by $&op_off V, trying source stepping"
   option gminsteps=0
   op
   let op_vocm = (v(outp) + v(outn)) / 2
-  let op_off = max(abs(op_vocm - v(xdut.vcm)), max(abs(v(xdut.sump) - op_vocm), abs(v(xdut.sumn) - op_vocm)))
+  let op_off = max(abs(op_vocm - v(xdut.vcm)), max(abs(v(xdut.sump) - op_vocm), abs(v(xdut.sumn) - op_vocm)) / 4)
 end
-if op_off gt 0.02
+if op_off gt 0.05
   echo "operating point off its branch by $&op_off V, trying a transient operating point"
   optran 0 0 0 100n 100u 0
   op
   let op_vocm = (v(outp) + v(outn)) / 2
-  let op_off = max(abs(op_vocm - v(xdut.vcm)), max(abs(v(xdut.sump) - op_vocm), abs(v(xdut.sumn) - op_vocm)))
+  let op_off = max(abs(op_vocm - v(xdut.vcm)), max(abs(v(xdut.sump) - op_vocm), abs(v(xdut.sumn) - op_vocm)) / 4)
 end
-if op_off gt 0.02
+if op_off gt 0.05
   echo "error: no operating point on the right branch, off by $&op_off V"
   quit 1
 end

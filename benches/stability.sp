@@ -133,19 +133,20 @@ foreach state 1 2 3 4 5
 
   * OPERATING POINT
   * A wrong or dead operating point would give margins of a circuit that does not exist. Where
-  * the first point is off its branch, source stepping and then a transient operating point are
-  * tried, as in benches/op_start.spice.
+  * the first point is off its branch, a transient operating point and then source stepping are
+  * tried, with the limits of benches/op_start.spice.
   op
   let vocm = (v(outp) + v(outn)) / 2
-  let op_off = max(abs(vocm - v(vcm)), max(abs(v(sump) - vocm), abs(v(sumn) - vocm)))
-  if op_off gt 0.02
-    option gminsteps=0
+  let op_off = max(abs(vocm - v(vcm)), max(abs(v(sump) - vocm), abs(v(sumn) - vocm)) / 4)
+  if op_off gt 0.05
+    optran 0 0 0 100n 100u 0
     op
     let vocm = (v(outp) + v(outn)) / 2
-    let op_off = max(abs(vocm - v(vcm)), max(abs(v(sump) - vocm), abs(v(sumn) - vocm)))
+    let op_off = max(abs(vocm - v(vcm)), max(abs(v(sump) - vocm), abs(v(sumn) - vocm)) / 4)
   end
-  if op_off gt 0.02
-    optran 0 0 0 100n 100u 0
+  if op_off gt 0.05
+    optran 1 0 1 100n 100u 0
+    option gminsteps=0
     op
     let vocm = (v(outp) + v(outn)) / 2
   end
