@@ -166,8 +166,9 @@ def model_figures(folder, header, netlist, temperature):
     close_delay, open_delay = timing(folder, header, netlist)
     passive = network(folder, header, netlist)
     amplifier = ota(folder, header, netlist)
-    # The fit starts from the blocks' own figures, and the rest near what it finds at tt
-    # (5 pF, 12 V/us, 1.7 V, 5 MHz), because from far off it can stop in a false minimum.
+    # The fit starts from the blocks' own figures, and the rest from 5 pF, 12 V/us, 1.7 V and
+    # 5 MHz, near what it found at tt on the first OTA, because from far off it can stop in a
+    # false minimum. The input resistance starts at its lower bound.
     first = model.Loop(cin=passive["cin_f"], cf=passive["cf_f"], cx=5e-12, rf=passive["rf_ohm"],
                        r_reset=amplifier["r_reset_ohm"], gbw=amplifier["gbw_hz"], slew=12e6,
                        swing=1.7, output_pole=5e6)
@@ -181,7 +182,7 @@ def model_figures(folder, header, netlist, temperature):
         "gbw_ac_mhz": amplifier["gbw_hz"] / 1e6, "r_reset_dc_kohm": amplifier["r_reset_ohm"] / 1e3,
         "gbw_mhz": loop.gbw / 1e6, "r_reset_kohm": loop.r_reset / 1e3, "cx_pf": loop.cx * 1e12,
         "slew_v_per_us": loop.slew / 1e6, "swing_v": loop.swing,
-        "output_pole_mhz": loop.output_pole / 1e6, "fit_rms_mv": rms * 1e3,
+        "output_pole_mhz": loop.output_pole / 1e6, "r_in_ohm": loop.r_in, "fit_rms_mv": rms * 1e3,
         "offset_mv": sample.offset * 1e3, "injection_mv": sample.injection * 1e3,
         "close_delay_ns": close_delay * 1e9, "open_delay_ns": open_delay * 1e9,
         "lf_corner_khz": model.lf_corner(loop) / 1e3, "band_low_khz": low / 1e3,

@@ -65,11 +65,26 @@ def offset_and_injection(time, vdiff, release, tau, settle=0.4e-6, hold=0.5e-6, 
 
 # SETTLING
 
-FITTED = ("cx", "r_reset", "gbw", "slew", "swing", "output_pole")
-SCALE = {"cx": 1e-12, "r_reset": 1e4, "gbw": 1e7, "slew": 1e7, "swing": 1.0, "output_pole": 1e7}
-LOWER = {"cx": 0.0, "r_reset": 5e3, "gbw": 2e6, "slew": 1e6, "swing": 0.3, "output_pole": 1e6}
+FITTED = ("cx", "r_reset", "gbw", "slew", "swing", "output_pole", "r_in")
+SCALE = {"cx": 1e-12, "r_reset": 1e4, "gbw": 1e7, "slew": 1e7, "swing": 1.0, "output_pole": 1e7,
+         "r_in": 1e3}
+LOWER = {"cx": 0.0, "r_reset": 5e3, "gbw": 2e6, "slew": 1e6, "swing": 0.3, "output_pole": 1e6,
+         "r_in": 100.0}
 UPPER = {"cx": 20e-12, "r_reset": 200e3, "gbw": 200e6, "slew": 200e6, "swing": 4.0,
-         "output_pole": 100e6}
+         "output_pole": 100e6, "r_in": 5e3}
+
+
+def release_output(loop, time, output, summing):
+    """Output that a release at each instant would leave once the summing node has settled:
+    the summing node's charge, less what the input plates still owe it while they lag.
+
+        v_left = v_out + (Cin + Cf + Cx) / Cf v_sum - (Cin / Cf) R_in Cin dv_sum/dt
+
+    The input is taken as still, as it is through the reset.
+    """
+    ratio = (loop.cin + loop.cf + loop.cx) / loop.cf
+    lag = loop.cin / loop.cf * loop.r_in * loop.cin
+    return output + ratio * summing - lag * np.gradient(summing, time)
 
 
 def fit_settling(loop, time, vdiff, vsum, step, step_start, step_edge, window, sample,
@@ -78,9 +93,9 @@ def fit_settling(loop, time, vdiff, vsum, step, step_start, step_edge, window, s
 
     The run starts released from a known state at start. A first pass fits the output and the
     summing node over the whole run. A second adds, with relative weights because they decide
-    the residual, the output that the summing node's charge would leave,
-    v_out + (Cin + Cf + Cx) / Cf v_sum, over the last part of reset, and the output after the
-    release. Cin, Cf and Rf stay as measured; the others are fitted, starting from loop's.
+    the residual, the output that a release would leave (release_output) over the last part of
+    reset, and the output after the release. Cin, Cf and Rf stay as measured; the others are
+    fitted, starting from loop's.
     """
     grid = np.linspace(start, stop, points)
     output = np.interp(grid, time, vdiff)
@@ -103,11 +118,11 @@ def fit_settling(loop, time, vdiff, vsum, step, step_start, step_edge, window, s
         trajectory = [(out - output) / 20e-3, (summed - summing) / 2e-3]
         if not weighted:
             return np.concatenate(trajectory)
-        ratio = (candidate.cin + candidate.cf + candidate.cx) / candidate.cf
-        charge, charge_seen = out + ratio * summed, output + ratio * summing
+        left = release_output(candidate, grid, out, summed)
+        left_seen = release_output(candidate, grid, output, summing)
         return np.concatenate([
             0.3 * trajectory[0], 0.3 * trajectory[1],
-            0.5 * (charge - charge_seen)[tail] / (0.03 * np.abs(charge_seen[tail]) + 1e-3),
+            0.5 * (left - left_seen)[tail] / (0.03 * np.abs(left_seen[tail]) + 1e-3),
             (out - output)[released] / (0.02 * np.abs(output[released]) + 0.2e-3)])
 
     # the large-signal trajectory first, then the tail and the release with their weights

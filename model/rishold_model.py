@@ -20,6 +20,7 @@ class Loop:
     slew: float         # V/s, differential output
     swing: float        # V, differential output either way
     output_pole: float  # Hz
+    r_in: float = 0.0   # ohm, each side: the source and the input gate in series with Cin
 
 
 @dataclass(frozen=True)
@@ -74,15 +75,17 @@ def pass_band(freq, loop):
     """Differential gain of the settled channel.
 
         H(s) = -(Cin/Cf) * s tau / (1 + s tau) * 1 / (1 + s / (beta w_u) + s^2 / (beta w_u w_2))
+               * 1 / (1 + s R_in Cin)
 
-    with tau = Rf Cf, w_u = 2 pi GBW and w_2 the output pole.
+    with tau = Rf Cf, w_u = 2 pi GBW, w_2 the output pole and R_in the input's series resistance.
     """
     s = 2j * math.pi * np.asarray(freq, dtype=float)
     tau = settled_time_constant(loop)
     loop_bandwidth = feedback_factor(loop) * 2 * math.pi * loop.gbw
     pole = 2 * math.pi * loop.output_pole
     return (-(loop.cin / loop.cf) * s * tau / (1 + s * tau)
-            / (1 + s / loop_bandwidth + s * s / (loop_bandwidth * pole)))
+            / (1 + s / loop_bandwidth + s * s / (loop_bandwidth * pole))
+            / (1 + s * loop.r_in * loop.cin))
 
 
 def band_edges(loop):
@@ -110,32 +113,53 @@ def input_noise(freq, loop, ota_noise, source_resistance, temperature):
 
 # SETTLING IN RESET
 
-def loop_derivatives(loop, slope, resistance, offset_in):
-    """State derivatives of the loop, for state (v_sum, v_out, v_int).
+def loop_derivatives(loop, slope, resistance, offset_in, lagging):
+    """State derivatives of the loop, for state (v_sum, v_out, v_int, v_lag).
 
         dv_int/dt = clip(w_u (v_sum - v_os), +-SR), held at +-swing
         dv_out/dt = (v_int - v_out) w_2
-        (Cin + Cf + Cx) dv_sum/dt = Cin dv_in/dt - Cf dv_out/dt + (-v_out - v_sum) / R
+        i_in = -v_lag / R_in
+        (Cf + Cx) dv_sum/dt = i_in - Cf dv_out/dt + (-v_out - v_sum) / R
+        dv_lag/dt = dv_sum/dt + i_in / Cin - dv_in/dt
 
-    The output feeds back inverted (Cf joins each summing node to the opposite output). R is
-    the reset path in parallel with Rf in reset, Rf alone once released, and R and dv_in/dt are
-    constant between the edges at which the run is split.
+    v_lag is how far Cin's input plate lags the source through R_in, and i_in the current that
+    it carries into the summing node. The output feeds back inverted (Cf joins each summing node
+    to the opposite output). R is the reset path in parallel with Rf in reset, Rf alone once
+    released, and R and dv_in/dt are constant between the edges at which the run is split.
+    Without lagging, or with R_in zero, the input plate follows the source and
+
+        (Cin + Cf + Cx) dv_sum/dt = Cin dv_in/dt - Cf dv_out/dt + (-v_out - v_sum) / R
     """
     w_u = 2 * math.pi * loop.gbw
     w_2 = 2 * math.pi * loop.output_pole
-    c_sum = loop.cin + loop.cf + loop.cx
-    drive = loop.cin * slope / c_sum
-    feedback = loop.cf / c_sum
-    leak = 1 / (resistance * c_sum)
     slew, swing = loop.slew, loop.swing
 
-    def derivatives(v_sum, v_out, v_int):
+    def amplifier(v_sum, v_out, v_int):
         d_int = w_u * (v_sum - offset_in)
         d_int = slew if d_int > slew else -slew if d_int < -slew else d_int
         if (v_int >= swing and d_int > 0) or (v_int <= -swing and d_int < 0):
             d_int = 0.0
-        d_out = (v_int - v_out) * w_2
-        return drive - feedback * d_out - (v_out + v_sum) * leak, d_out, d_int
+        return (v_int - v_out) * w_2, d_int
+
+    if lagging and loop.r_in > 0:
+        c_node = loop.cf + loop.cx
+        conductance, cin, cf = 1 / loop.r_in, loop.cin, loop.cf
+
+        def derivatives(v_sum, v_out, v_int, v_lag):
+            d_out, d_int = amplifier(v_sum, v_out, v_int)
+            current = -v_lag * conductance
+            d_sum = (current - cf * d_out - (v_out + v_sum) / resistance) / c_node
+            return d_sum, d_out, d_int, d_sum + current / cin - slope
+        return derivatives
+
+    c_sum = loop.cin + loop.cf + loop.cx
+    drive = loop.cin * slope / c_sum
+    feedback = loop.cf / c_sum
+    leak = 1 / (resistance * c_sum)
+
+    def derivatives(v_sum, v_out, v_int, v_lag):
+        d_out, d_int = amplifier(v_sum, v_out, v_int)
+        return drive - feedback * d_out - (v_out + v_sum) * leak, d_out, d_int, 0.0
     return derivatives
 
 
@@ -143,17 +167,16 @@ def runge_kutta(derivatives, state, first, last, largest):
     """Fixed-step fourth-order Runge-Kutta from first to last; the instants and the states."""
     count = max(1, math.ceil((last - first) / largest))
     h = (last - first) / count
-    a, b, c = state
-    states = [(a, b, c)]
+    state = tuple(state)
+    states = [state]
     for _ in range(count):
-        k1 = derivatives(a, b, c)
-        k2 = derivatives(a + h / 2 * k1[0], b + h / 2 * k1[1], c + h / 2 * k1[2])
-        k3 = derivatives(a + h / 2 * k2[0], b + h / 2 * k2[1], c + h / 2 * k2[2])
-        k4 = derivatives(a + h * k3[0], b + h * k3[1], c + h * k3[2])
-        a += h / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
-        b += h / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
-        c += h / 6 * (k1[2] + 2 * k2[2] + 2 * k3[2] + k4[2])
-        states.append((a, b, c))
+        k1 = derivatives(*state)
+        k2 = derivatives(*[x + h / 2 * k for x, k in zip(state, k1)])
+        k3 = derivatives(*[x + h / 2 * k for x, k in zip(state, k2)])
+        k4 = derivatives(*[x + h * k for x, k in zip(state, k3)])
+        state = tuple(x + h / 6 * (a + 2 * b + 2 * c + d)
+                      for x, a, b, c, d in zip(state, k1, k2, k3, k4))
+        states.append(state)
     return first + h * np.arange(count + 1), np.array(states)
 
 
@@ -162,11 +185,22 @@ def fast_stretches(windows, step_start):
     return [(step_start - 1e-6, step_start + 2e-6)] + [(w.close - 1e-6, w.open + 1e-6) for w in windows]
 
 
+def in_fast_stretch(start, windows, step_start):
+    return any(first <= start < last for first, last in fast_stretches(windows, step_start))
+
+
+def input_time_constant(loop):
+    """R_in times Cin in series with Cf + Cx, the time that the input plate takes to catch up."""
+    return loop.r_in * loop.cin * (loop.cf + loop.cx) / (loop.cin + loop.cf + loop.cx)
+
+
 def max_step(loop, start, windows, step_start):
     """Step of the integration: fine while the loop moves fast, coarse once it only decays
     through Rf, and in both well inside the stability limit of the loop's fastest pole."""
     fastest = 2 * math.pi * max(loop.gbw, loop.output_pole)
-    if any(first <= start < last for first, last in fast_stretches(windows, step_start)):
+    if in_fast_stretch(start, windows, step_start):
+        if loop.r_in > 0:
+            return min(1e-9, 0.2 / fastest, 0.5 * input_time_constant(loop))
         return min(1e-9, 0.2 / fastest)
     return min(20e-9, 0.5 / (2 * math.pi * loop.output_pole),
                0.5 / (2 * math.pi * loop.gbw * feedback_factor(loop)))
@@ -177,8 +211,11 @@ def simulate(loop, times, step, step_start, step_edge, windows, offset=0.0, kick
 
     windows are the reset intervals, kicks (time, output step) the injections at release, each
     put on the summing node as the charge dV Cf. offset is the output offset that reset holds.
+    initial is (v_sum, v_out, v_int), with the input plate on the source, or with v_lag too.
     The run is split at every edge, and at the ends of the fast stretches.
     """
+    if loop.r_in < 0:
+        raise ValueError(f"input resistance {loop.r_in:g} ohm is negative")
     times = np.asarray(times, dtype=float)
     parallel = 1 / (1 / loop.r_reset + 1 / loop.rf)
     c_sum = loop.cin + loop.cf + loop.cx
@@ -192,16 +229,24 @@ def simulate(loop, times, step, step_start, step_edge, windows, offset=0.0, kick
     start, stop = times[0], times[-1]
     breaks = [start] + sorted(t for t in edges if start < t < stop) + [stop]
 
-    state = tuple(initial) if initial is not None else (-offset, offset, offset)
+    state = (-offset, offset, offset) if initial is None else tuple(initial)
+    if len(state) == 3:
+        state += (0.0,)
     output = np.empty_like(times)
     summing = np.empty_like(times)
     for first, last in zip(breaks[:-1], breaks[1:]):
         if first in kick_at:
-            state = (state[0] + kick_at[first], state[1], state[2])
+            state = (state[0] + kick_at[first],) + state[1:]
         middle = (first + last) / 2
         closed = any(w.close <= middle < w.open for w in windows)
         slope = step / step_edge if step_start <= middle < step_start + step_edge else 0.0
-        derivatives = loop_derivatives(loop, slope, parallel if closed else loop.rf, -offset)
+        lagging = in_fast_stretch(first, windows, step_start)
+        # The coarse steps would not resolve the input plate's nanosecond pole, and outside the
+        # fast stretches its lag is under a microvolt, so its charge goes to the summing node.
+        if not lagging and state[3] != 0.0:
+            state = (state[0] - loop.cin * state[3] / c_sum, state[1], state[2], 0.0)
+        derivatives = loop_derivatives(loop, slope, parallel if closed else loop.rf, -offset,
+                                       lagging)
         instants, states = runge_kutta(derivatives, state, first, last,
                                        max_step(loop, first, windows, step_start))
         inside = (times >= first) & (times <= last)

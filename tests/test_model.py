@@ -56,6 +56,23 @@ def test_step_moves_the_output_against_the_input_through_the_gain():
     assert output[1] == pytest.approx(0.1 * math.exp(-1.45e-6 / 50e-6), rel=0.01)
 
 
+def test_input_resistance_delays_a_ramp_but_keeps_its_charge():
+    # the input plate lags a 0.1 V/us ramp by R_in Cin, 50 ns, which the gain of 10 carries to
+    # the output; once the ramp ends the plate catches up and the charge is the same
+    outputs = {}
+    for r_in in (0.0, 1e3):
+        loop = ideal_loop(rf=1e30, output_pole=200e6, r_in=r_in)
+        outputs[r_in], _ = model.simulate(loop, [0.0, 1e-6, 2e-6], 0.1, 0.5e-6, 1e-6, [])
+    assert outputs[1e3][1] - outputs[0.0][1] == pytest.approx(-10 * 1e3 * 50e-12 * 0.1e6, rel=0.03)
+    assert outputs[1e3][2] == pytest.approx(outputs[0.0][2], abs=1e-4)
+    assert outputs[0.0][2] == pytest.approx(1.0, rel=0.01)
+
+
+def test_negative_input_resistance_is_refused():
+    with pytest.raises(ValueError):
+        model.simulate(ideal_loop(r_in=-100.0), [0.0, 1e-6], 0.0, -1.0, 1e-9, [])
+
+
 def test_settling_term_falls_with_reset_length():
     loop = model.Loop(cin=50e-12, cf=5e-12, cx=5e-12, rf=10e6, r_reset=40e3, gbw=25e6,
                       slew=12e6, swing=1.7, output_pole=5e6)
@@ -117,6 +134,15 @@ def test_corners_follow_rf_cf_and_beta_gbw():
     assert gain == pytest.approx(10, rel=0.01)
 
 
+def test_pass_band_has_the_input_pole_at_r_in_cin():
+    loop = ideal_loop(gbw=20e6, output_pole=1e9)
+    lagging = ideal_loop(gbw=20e6, output_pole=1e9, r_in=500.0)
+    pole = 1 / (2 * math.pi * 500.0 * 50e-12)
+    ratio = model.pass_band([pole], lagging)[0] / model.pass_band([pole], loop)[0]
+    assert abs(ratio) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    assert np.angle(ratio, deg=True) == pytest.approx(-45.0, abs=1e-6)
+
+
 def test_input_noise_terms():
     loop = ideal_loop(cx=0.0)
     kt4 = 4 * model.BOLTZMANN * 300.15
@@ -168,20 +194,44 @@ def test_fit_decay_refuses_a_short_record():
         fit.fit_decay(np.linspace(0, 1e-6, 5), np.zeros(5), 0.0, 0.0, 1e-6, 50e-6)
 
 
-def test_fit_settling_recovers_gbw_and_reset_path():
+def test_fit_settling_recovers_gbw_reset_path_and_input_resistance():
     truth = model.Loop(cin=50e-12, cf=5e-12, cx=5e-12, rf=10e6, r_reset=40e3, gbw=25e6,
-                       slew=12e6, swing=1.7, output_pole=5e6)
+                       slew=12e6, swing=1.7, output_pole=5e6, r_in=300.0)
     window = model.Window(1.14e-6, 1.765e-6)
     sample = model.Sample(offset=0.0, injection=0.0)
     time = np.linspace(0.95e-6, 3.2e-6, 2000)
     out, summed = model.simulate(truth, time, 0.3, 1e-6, 100e-9, [window])
     start = model.Loop(cin=50e-12, cf=5e-12, cx=3e-12, rf=10e6, r_reset=55e3, gbw=18e6,
-                       slew=15e6, swing=1.5, output_pole=8e6)
+                       slew=15e6, swing=1.5, output_pole=8e6, r_in=600.0)
     fitted, rms = fit.fit_settling(start, time, out, summed, 0.3, 1e-6, 100e-9, window, sample,
                                    0.95e-6, 3.15e-6, points=300)
     assert fitted.gbw == pytest.approx(25e6, rel=0.05)
     assert fitted.r_reset == pytest.approx(40e3, rel=0.05)
+    assert fitted.r_in == pytest.approx(300.0, rel=0.1)
     assert rms < 5e-3
+
+
+def test_release_output_takes_the_lag_off_the_charge():
+    loop = model.Loop(cin=50e-12, cf=5e-12, cx=5e-12, rf=10e6, r_reset=40e3, gbw=25e6,
+                      slew=12e6, swing=1.7, output_pole=5e6, r_in=200.0)
+    time = np.linspace(0.0, 100e-9, 101)
+    summing = -10e-3 + 1e5 * time
+    left = fit.release_output(loop, time, np.full_like(time, 50e-3), summing)
+    # 12 times the summing node, less 10 Cin R_in = 100 ns of its 0.1 mV/ns
+    assert left[50] == pytest.approx(50e-3 + 12 * (-5e-3) - 10e-3, abs=1e-9)
+
+
+def test_release_output_predicts_the_model_s_own_release():
+    loop = model.Loop(cin=44.3e-12, cf=4.43e-12, cx=2.4e-12, rf=1e30, r_reset=36.7e3, gbw=26.3e6,
+                      slew=9.6e6, swing=1.52, output_pole=8.8e6, r_in=200.0)
+    window = model.Window(1.1385e-6, 1.6385e-6)
+    before = np.linspace(window.open - 40e-9, window.open, 41)
+    times = np.concatenate([[0.95e-6], before, [window.open + 1.5e-6]])
+    out, summed = model.simulate(loop, times, 0.3, 1e-6, 100e-9, [window])
+    left = fit.release_output(loop, before, out[1:-1], summed[1:-1])[-1]
+    charge_only = out[-2] + (loop.cin + loop.cf + loop.cx) / loop.cf * summed[-2]
+    assert left == pytest.approx(out[-1], abs=1e-3)
+    assert abs(charge_only - out[-1]) > 5e-3
 
 
 def test_crossings_tell_the_edges_apart():
