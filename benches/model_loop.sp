@@ -34,7 +34,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(reset)
-tran 1n 7.6u
+tran 5n 7.6u
 let vdiff = v(outp) - v(outn)
 let vsum = v(xdut.sump) - v(xdut.sumn)
 wrdata loop.data vdiff vsum v(reset)
