@@ -272,3 +272,135 @@ sf_cold.
        of 766e770): Rf 1.44 Mohm and a settled corner of 22.1 kHz, against 10.56 Mohm and
        3.02 kHz.
      - Closed
+
+Review of the built specification
+---------------------------------
+
+With the whole specification met, the project's own decks were run under conditions that the
+rows did not cover, with the core extracted, and the netlists, decks, RTL and layout script were
+read again (R17 to R23). A later reading of the work orders for the common-mode repair and the
+drawing added R24 to R28, of which R25 and R28 belong to the drawing of the other leaves and are
+not answered here. Figures below are from ``.ci/run`` on a clean clone of commit 00dcae1 (``signoff run signoff/rishold.toml``, spec/table.md and spec/values.csv), with the core extracted unless another command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 26 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with figure
+     - Status
+   * - R17
+     - test_out_en was registered straight from the asynchronous test pin, so a test edge at a
+       clock edge could leave it metastable and glitch cboost and the pads onto a released
+       channel. reset_cycles was loaded on the strobe with no synchroniser.
+     - Moderate
+     - test passes a two-flop synchroniser cleared with the others, so a change reaches
+       test_out_en on the third rising edge. reset_cycles and test are static pins, set before
+       cw_on is strobed; the SDC declares reset_cycles with a false path and times test as an
+       asynchronous input.
+     - seq_bench: failures 0 and unknown_outputs 0 over 4610 checks in 16 scenarios, one of
+       which toggles test at 65 phases of the clock, both edges, released and in reset, and
+       checks the latency, the edge on which test_out_en moves, the count of its changes and
+       that it is never high in reset. Five deliberately broken sequencers in a copy (the old
+       register, one flop, the reset term removed, a zero-width glitch, an enable 5 ns after
+       the edge) each failed it. seq_flow: setup 9.38 ns, hold 0.147 ns, no route violation.
+     - Closed
+   * - R18, R26, R27
+     - The output common mode is the CMFB's correction of the current error between the tail,
+       the loads and their reference over only 35 uS. powerup on 30 samples at ss_cold gave
+       cm_error_mv 0.27 to 25.0 mV, three over 20 mV, and the row on three samples could not
+       see it; a row on the error's magnitude reads about 2.6 sigma.
+     - Serious
+     - We computed each device's share from its sensitivity (the output common mode's change
+       for 1 mV of its threshold, at the operating point, schematic) times the kit's threshold
+       sigma for its area. The old total was 9.3 mV at ss_cold, with the tail, the PMOS
+       reference diode, the CMFB diode and mirrors, the loads and the NMOS reference at 2.9 to
+       3.7 mV each. The CM transconductance stays at 35 uS, because pm_cm sets it. Every mirror
+       device in that balance now comes from a large unit (NMOS 12/5 um at gm/ID 14, held there
+       by the tail's 0.19 V at ss_cold; PMOS 9/6 um at gm/ID 6; CMFB PMOS 3/4 um), which put
+       the total at 3.5 mV by the same sum. The 40 uA load reference moved from bias into the
+       OTA, so it is drawn beside the tail and the loads, with XMT and XMN1 in a checkerboard
+       and XMP1 around XM3P/N. The longer loads then sat near the edge of saturation at
+       ff_hot (0.46 V of VSD against the diode's 0.67 V) and the nominal error rose to 7.5 mV,
+       so 5.2 and 20 kohm in the reference diodes' drains give them the loads' VSD (nominal
+       error -2.0 to -0.4 mV over the corners). The larger CMFB mirror lowered pm_cm to 53.1
+       degrees at ff_hot, extracted, and 0.4 pF sense capacitors in place of 0.1 pF took it to
+       60.4.
+     - cm_offset row (signed error, 30 samples, abs(mean) + 3 sigma within 20 mV): abs(mean) + 3
+       sigma 7.50 mV at tt and 8.00 mV at ss_cold. Op runs of the schematic on 30 samples (scratch
+       deck, not kept): abs(mean) + 3 sigma 33.3 mV before the repair at ss_cold, 9.7 mV after
+       (8.6 at tt, 10.3 at ff_hot). startup_samples (three samples a corner, at most 20 mV): 0.90
+       to 8.99 mV, worst at ss_hot sample 2. pm_cm (at least 50 degrees): 60.4 at ff_hot to 74.0
+       at ss_cold; ``make crossed BENCHES=ac,stability``: at least 58.8 over fourteen crossings,
+       not measured at fs, 1.98 V, 85 C (see R21).
+     - Closed
+   * - R19, R24
+     - At ss_cold, with rst_n released at 0.2 us in a 100 us supply ramp, the power-up hold ends
+       near 0.3 V of supply. The summing nodes stay near 0.4 V, the starved pair lets kick and
+       the CMFB swing the outputs between 0 and 1.1 V, and a CW-on reset is too short to move
+       the summing nodes' common mode.
+     - Serious
+     - The datasheet requires rst_n low until the supply is in range and again on a dropout,
+       and the rearm bench shows that an rst_n pulse once the supply is up recovers the channel
+       through the 16 us hold. The start-up device still oscillates with the CMFB after an early
+       release (rail to rail at ss_cold and ff_hot in the rearm deck before the pulse, about
+       2.2 MHz in a scratch deck that ramps the supply with the reset held open, schematic,
+       not kept). Two ways to stop it were tried. A clamp that held kick low whenever the reset is
+       open stopped it, but made the dead state stable in released operation, with the pair
+       starved and nothing to start it until the next reset, and the decks with no transient
+       then found that state (ac at ff_hot, ss_cold and sf_cold), so it was taken out.
+       Capacitance on kick (0.2 and 0.6 pF, schematic, the ramp with the reset held open)
+       made the swing slower and larger, and by hand the start-up integrator would need 5 to
+       30 pF to sit well below the CM loop's crossover. A supply-good detector that re-arms the
+       hold is later work.
+     - rearm row (at ss_cold and ff_hot, at most 20 mV): 2.07 mV at ss_cold and 3.15 mV at
+       ff_hot. Before the pulse the same runs print the output common mode swinging between
+       0.005 and 1.07 V (ss_cold) and 0.09 and 1.80 V (ff_hot), kick reaching 1.44 and 1.73 V,
+       and the summing nodes at 0.45 and 0.39 V.
+     - Open for the oscillation, which stays outside the datasheet's rst_n condition. Closed
+       for recovery
+   * - R20
+     - The residual row holds for a step at the strobe. At ss_hot a step 3.4 us after it left
+       7.9 to 8.3 mV and a 5 us ramp from it 57.7 mV.
+     - Moderate
+     - ``make arrival`` sweeps the step's start and its ramp time against the reset and
+       writes the table; the datasheet states the latest completion before the reset opens.
+     - ``make arrival JOBS=8`` on commit 479933f at tt and ss_hot on three samples: every sample met 1 mV for a step complete 1.14 us or more before the reset opened (0.64 us at tt). A step complete 1.04 us before it left 1.03 mV at ss_hot on sample 1, 0.44 us before it 14 mV at tt and 52.7 mV at ss_hot, and a 5 us ramp from CW-on 54 to 59 mV
+     - Closed
+   * - R21
+     - lf_corner 4.546 kHz at ff_hot and 4.55 at sf, 1.98 V, 85 C against 5.
+     - Moderate
+     - Rf is twelve 135 um segments (11.9 Mohm at tt) in place of 120 um.
+     - lf_corner (at most 5 kHz): 1.75 kHz at ss_cold to 4.05 kHz at ff_hot. ``make crossed
+       BENCHES=ac,stability`` on the tree of 8590190: lf_corner at most 4.05 kHz over the fifteen
+       crossings (sf, 1.98 V, 85 C); at fs, 1.98 V, 85 C the stability deck found no released
+       operating point, so its margins there were not measured. After the change: residual 0.115
+       to 0.313 mV, each sample's stored offset over ten (the new netlist draws other offsets on
+       the three samples, 1.2 to 3.1 mV at the output against 0.2 to 0.5 mV before), noise 13.1 to
+       19.3 nV/rtHz (20.3 before), eye_model 99.9 to 100.2%, model_agreement 0.076 to 0.54.
+     - Closed
+   * - R22
+     - CI took 1372 s on one machine and 3401 s on another of the same kind, with the model
+       bench starting three ngspice processes in one signoff slot and the transient decks
+       spending 16 us in the power-up hold.
+     - Moderate
+     - The model bench runs its decks one after another. The decks that start the channel at
+       its operating point (step, offset, function, testmode, hd3 and the model's timing
+       block) run a build of the sequencer with a 64-period hold, which the first strobe's
+       64-period count outlasts anyway, and CW-on moved from 18 to 6 us; powerup, deadstart
+       and rearm keep the product's 256 periods. The transient decks step at 10 ns at most
+       (figures equal to four digits against 2 ns at tt) and use KLU.
+     - ``.ci/run`` on a clean clone of 00dcae1 with an empty HOME: 2956 s, green, SIGNOFF PASS on both configurations. The rows took 1566 s (about 12300 core-seconds; the model bench 3285 over 17 runs, powerup 1884 over 20, offset 1735 over 60, step 1382, rearm 1138 over 2, the longest single run rearm at 574 s) and the faults 1317 s. The first run with every repair and the old row order took 1939 s for the rows alone (signoff run on 8590190 with the model half-edited).
+     - Open: 49 minutes against the 30-minute aim (signoff/pending). The extracted core grew to 214 devices with the matched units, and a time point now costs about 50% more, which took most of what the shorter hold gave back. signoff runs the four faults side by side on two slots each, so the model settling fault runs its twelve samples two at a time for about 20 minutes
+   * - R23
+     - The README needed pip before its two commands, gave vdd/2's reason backwards, and
+       doc/step_corners.png showed no step.
+     - Minor
+     - make installs the Python packages when an import fails (a stamp under build/); the
+       README gives the reason of R15; the step plot's left panel spans the step's arrival to
+       the reset's opening, with the input step on a second axis and the legend outside.
+     - A fresh clone's ``make step`` and ``make check``.
+     - Closed

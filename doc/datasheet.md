@@ -1,6 +1,6 @@
 # Rishold datasheet
 
-Rishold is the receive-baseband offset canceller for the I channel of a mobile UHF RFID reader, in SKY130 with 1.8 V devices. It is a fully differential capacitive-feedback amplifier with a gain of 10 (Cin 50 pF, Cf 5 pF, Rf 10.6 Mohm a side). At CW-on a reset closes a 40 kohm path across each feedback branch, so the self-jammer's DC step of up to 300 mV and the amplifier's offset are stored on the input capacitors. When the reset opens, the settled high-pass corner (2 to 4.6 kHz over corners) passes the FM0 backscatter at 40 to 640 kbps and blocks the step. A production tester reaches the channel through an analog test mode.
+Rishold is the receive-baseband offset canceller for the I channel of a mobile UHF RFID reader, in SKY130 with 1.8 V devices. It is a fully differential capacitive-feedback amplifier with a gain of 10 (Cin 50 pF, Cf 5 pF, Rf 11.9 Mohm a side). At CW-on a reset closes a 40 kohm path across each feedback branch, so the self-jammer's DC step of up to 300 mV and the amplifier's offset are stored on the input capacitors. When the reset opens, the settled high-pass corner (1.7 to 4.1 kHz over corners) passes the FM0 backscatter at 40 to 640 kbps and blocks the step. A production tester reaches the channel through an analog test mode.
 
 ## Ports
 
@@ -10,26 +10,28 @@ Rishold is the receive-baseband offset canceller for the I channel of a mobile U
 | inp, inn | in | Passive-mixer output, 200 ohm a side, 0.9 V common mode, FM0 on a differential step of up to 300 mV |
 | outp, outn | out | Differential output at vdd/2 common mode, for a 2 pF filter load a side |
 | iref | in | 10 uA reference current, sunk into an NMOS diode |
-| test | in | 1 selects the test input |
+| test | in | 1 selects the test input. Static: set before cw_on is strobed |
 | test_inp, test_inn | in | Test-in pads, 1 Mohm and 100 pF each on the tester side |
 | test_outp, test_outn | out | Test-out pads, 1 Mohm and 100 pF each on the tester side |
 | clk | in | 16 MHz |
-| rst_n | in | Sequencer reset, active low, asserted at once and released through two flops |
+| rst_n | in | Sequencer reset, active low, asserted at once and released through two flops. Held low until the supply is in range, and asserted again after a dropout |
 | cw_on | in | CW-on strobe, asynchronous to clk |
-| reset_cycles[6:0] | in | Reset length in clock periods, minus one |
+| reset_cycles[6:0] | in | Reset length in clock periods, minus one. Static: set before cw_on is strobed |
 
 ## Operation
 
 - After rst_n is released the channel stays in reset for 256 clock periods and until the first strobe has been counted out, so it powers up in unity feedback.
 - Each rising edge of cw_on is synchronised by two flops and closes the reset three clock edges after the strobe. Reset opens reset_cycles + 1 periods later. A new edge during the count restarts it.
-- With reset_cycles = 63 (4 us) the residual 15 us after CW-on is tens of microvolts input-referred. The model puts the shortest safe setting at reset_cycles = 9 at tt and 16 at ss_hot (see the curves below), so 63 leaves a margin of four times in length.
+- With reset_cycles = 63 (4 us) the residual 15 us after CW-on is the stored offset's tenth, 0.1 to 0.3 mV input-referred on the locked samples. The model puts the shortest safe setting at reset_cycles = 9 at tt and 16 at ss_hot (see the curves below), so 63 leaves a margin of four times in length.
 - A strobe one clock period wide is captured, because it always spans one rising edge. The sequencer's bench checks this case and every phase of the strobe against the clock.
-- test_out_en follows test and not reset, registered. It falls on the edge that closes the reset and rises one period after the reset opens, so the test pads and the extra Miller capacitance (cboost) are never connected during a reset. The tester selects the mode first and then strobes cw_on.
-- The output common mode is vdd/2 (0.81 to 0.99 V), which keeps the input pair in saturation at 1.62 V.
+- test passes a two-flop synchroniser, cleared with the sequencer's other synchronisers, so a change of test reaches test_out_en on the third rising clock edge after it (125 to 187.5 ns at 16 MHz). test_out_en is the synchronised test and not reset, registered. It falls on the edge that closes the reset and rises one period after the reset opens, so the test pads and the extra Miller capacitance (cboost) are never connected during a reset. test and reset_cycles are static pins, set before cw_on is strobed and held while the count runs: the tester selects the mode first and then strobes cw_on.
+- rst_n must stay low until the supply is in range, and must be asserted again after a dropout. If the power-up hold ends while the supply is still low, the summing nodes are left near 0.4 V, the starved input pair lets the start-up device and the CMFB swing the outputs rail to rail at about 2 MHz, and a CW-on reset is too short to bring the summing nodes back. An rst_n pulse once the supply is up recovers the channel through the next 16 us hold (rearm row).
+- The residual row holds for a jammer that has completed its step at least 1.14 us before the reset opens (about 3 us after CW-on at reset_cycles 63). A step that is still moving when the reset opens is stored only in part (see the arrival table below).
+- The output common mode is vdd/2 (0.81 to 0.99 V). It is a ratio of the supply, which keeps the tail sinks in saturation at 1.62 V; a 0.9 V level made from the bench current and a poly resistor would spread about 14%.
 
 ## Characteristics
 
-Every figure below is from `.ci/run` on a clean clone of commit c7d917f with an empty HOME, which ran `signoff run` on signoff/rishold.toml and signoff/core.toml in 1385 s on 8 cores. The runs of 766e770 and 73f9adb before it gave the same figures. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low) and sf_cold (sf, 1.62 V, -40 C, res and cap high). Rows on mismatch samples use the locked fixed seeds. The Source column says what was simulated:
+Every figure below is from `.ci/run` on a clean clone of commit 00dcae1 with an empty HOME, which ran `signoff run` on signoff/rishold.toml and signoff/core.toml. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low) and sf_cold (sf, 1.62 V, -40 C, res and cap high). Rows on mismatch samples use the locked fixed seeds. The Source column says what was simulated:
 
 - **extracted**: the whole channel in ngspice with the drawn core extracted (C only) and the other blocks as schematics with estimated wire loads.
 - **model**: the Python model, with parameters fitted to block runs of the same corner and sample.
@@ -37,65 +39,87 @@ Every figure below is from `.ci/run` on a clean clone of commit c7d917f with an 
 
 | Row | Limit | Typical (tt) | Worst | Where | Source |
 |---|---|---|---|---|---|
-| Residual, input-referred, 15 us after CW-on | at most 1 mV | 0.031, 0.020, 0.045 mV | 0.051 mV | ff_hot sample 3 | extracted |
-| Residual at sf_cold (project row) | at most 1 mV | | 0.035 mV | sf_cold sample 3 | extracted |
-| Settled low-frequency corner | at most 5 kHz | 3.01 kHz | 4.55 kHz | ff_hot | extracted |
-| Upper -3 dB corner | at least 1.5 MHz | 2.50 MHz | 1.84 MHz | ss_hot | extracted |
-| Output offset after reset, abs(mean) + 3 sigma | within 10 mV | 5.42 mV | | tt, 30 samples | extracted |
-| Input-referred noise at 100 kHz (.noise estimate that ignores the switching) | at most 30 nV/rtHz | 17.1 | 20.3 | ss_hot | extracted |
-| Test mode, DC error to the test-out pad (outputs at vdd/2) | at most 0.5 mV | 0.027 mV | 0.065 mV | ss_cold | extracted |
-| Test mode, DC error with each output at 0.9 V (project row) | at most 0.5 mV | 0.027 mV | 0.300 mV | ss_cold | extracted |
+| Residual, input-referred, 15 us after CW-on | at most 1 mV | 0.117, 0.311, 0.208 mV | 0.313 mV | ss_hot sample 2 | extracted |
+| Residual at sf_cold (project row) | at most 1 mV | | 0.310 mV | sf_cold sample 2 | extracted |
+| Settled low-frequency corner | at most 5 kHz | 2.67 kHz | 4.05 kHz | ff_hot | extracted |
+| Upper -3 dB corner | at least 1.5 MHz | 2.57 MHz | 1.89 MHz | ss_hot | extracted |
+| Output offset after reset, abs(mean) + 3 sigma | within 10 mV | 5.20 mV | | tt, 30 samples | extracted |
+| Output common mode from vcm after reset, signed, abs(mean) + 3 sigma (project row) | within 20 mV | 7.50 mV | 8.00 mV | ss_cold, 30 samples | extracted |
+| Input-referred noise at 100 kHz (.noise estimate that ignores the switching) | at most 30 nV/rtHz | 16.2 | 19.3 | ss_hot | extracted |
+| Test mode, DC error to the test-out pad (outputs at vdd/2) | at most 0.5 mV | 0.027 mV | 0.064 mV | ss_cold | extracted |
+| Test mode, DC error with each output at 0.9 V (project row) | at most 0.5 mV | 0.027 mV | 0.298 mV | ss_cold | extracted |
 | Supply current | at most 0.5 mA | 0.209 mA | | tt only | extracted |
 | FM0 half-bits wrong, 640 kbps, from 15 us after CW-on | 0 | 0 | 0 | every corner | extracted |
-| Phase margin in reset | at least 50 deg | 71.6 | 63.9 | ff_hot | extracted |
-| Phase margin settled | at least 50 deg | 86.9 | 82.8 | ff_hot | extracted |
-| Common-mode loop phase margin | at least 50 deg | 59.4 | 57.9 | ff_hot | extracted |
-| Phase margin in test mode | at least 45 deg | 61.3 | 56.3 | ff_hot | extracted |
-| Start-up, output common-mode error 20 us after the ramp | at most 20 mV | 0.62 mV | 2.53 mV | ff_hot | extracted |
-| Start-up on three samples (project row) | at most 20 mV | | 11.2 mV | ss_cold sample 3 | extracted |
-| Start-up device's gate when idle (project row) | at most 0.3 V | | 0.129 V | ff_hot sample 2 | extracted |
-| Dead start from 0 V at full supply (project row) | at most 20 mV | 0.52 mV | 2.51 mV | ff_hot | extracted |
-| Core gain-bandwidth product, 7 pF a side (signoff/core.toml) | at least 17 MHz | 26.7 MHz | 21.3 MHz | ss_hot | extracted |
-| HD3, 100 kHz at 400 mVpp out (stretch) | at most -50 dBc | -68.4 dBc | -63.1 dBc | ff_hot | extracted |
-| Model agreement on the 15 us residual | at most 1 | 0.39, 0.14, 0.19 | 0.63 | ff_hot sample 2 | model against extracted |
-| FM0 eye at 40 kbps, 20 us after CW-on, share of settled (stretch) | at least 80% | 100.2% | 99.8% | sf_cold | model |
-| Sequencer bench failures | 0 | 0 | | 2460 checks in 15 scenarios | RTL |
+| Phase margin in reset | at least 50 deg | 70.0 | 62.1 | ff_hot | extracted |
+| Phase margin settled | at least 50 deg | 85.3 | 81.0 | ff_hot | extracted |
+| Common-mode loop phase margin | at least 50 deg | 64.0 | 60.4 | ff_hot | extracted |
+| Phase margin in test mode | at least 45 deg | 59.3 | 54.2 | ff_hot | extracted |
+| Start-up, output common-mode error 20 us after the ramp | at most 20 mV | 1.67 mV | 3.27 mV | ss_hot | extracted |
+| Start-up on three samples (project row) | at most 20 mV | | 8.99 mV | ss_hot sample 2 | extracted |
+| Start-up device's gate when idle (project row) | at most 0.3 V | | 0.093 V | ff_hot sample 2 | extracted |
+| Dead start from 0 V at full supply (project row) | at most 20 mV | 1.71 mV | 7.72 mV | ss_cold | extracted |
+| Re-arm after an early release in a 100 us ramp (project row) | at most 20 mV | | 3.15 mV | ff_hot | extracted |
+| Core gain-bandwidth product, 7 pF a side (signoff/core.toml) | at least 17 MHz | 26.9 MHz | 21.5 MHz | ss_hot | extracted |
+| HD3, 100 kHz at 400 mVpp out (stretch) | at most -50 dBc | -70.0 dBc | -64.5 dBc | ff_hot | extracted |
+| Model agreement on the 15 us residual | at most 1 | 0.54, 0.51, 0.47 | 0.54 | tt sample 1 | model against extracted |
+| FM0 eye at 40 kbps, 20 us after CW-on, share of settled (stretch) | at least 80% | 100.2% | 99.9% | sf_cold | model |
+| Sequencer bench failures | 0 | 0 | | 4610 checks in 16 scenarios | RTL |
 | Sequencer outputs unknown after reset | 0 | 0 | | | RTL |
 | Sequencer setup slack, slow and fast, 5% derate | at least 0 ns | | 9.38 ns | slow | flow |
-| Sequencer hold slack, slow and fast, 5% derate | at least 0 ns | | 0.131 ns | fast | flow |
+| Sequencer hold slack, slow and fast, 5% derate | at least 0 ns | | 0.147 ns | fast | flow |
 | Sequencer routing violations after detailed route | 0 | | 0 | | flow |
 
 Both configurations ended with SIGNOFF PASS. The core's DRC is clean and its LVS matches.
 
+### Jammer arrival
+
+The residual row holds for a step at the strobe. `make arrival` (commit 479933f, tt and ss_hot, three samples) swept the step's start and its ramp time against the reset, which opened 4.14 us after CW-on:
+
+| Step complete before the reset opens | tt, worst sample | ss_hot, worst sample |
+|---|---|---|
+| 4.0 us (step at CW-on) | 0.311 mV | 0.313 mV |
+| 1.64 us | 0.314 mV | 0.282 mV |
+| 1.24 us | 0.286 mV | 0.530 mV |
+| 1.14 us (3 us ramp from CW-on) | 0.308 mV | 0.290 mV |
+| 1.04 us | 0.280 mV | 1.026 mV, missed |
+| 0.84 us | 0.654 mV | 0.713 mV |
+| 0.64 us | 0.297 mV | 7.45 mV, missed |
+| 0.44 us | 14.7 mV, missed | 52.7 mV, missed |
+| 0.24 us | 98.4 mV, missed | 143 mV, missed |
+| ramp still running 0.86 us after the opening (5 us ramp) | 54.7 mV, missed | 59.3 mV, missed |
+
+The residual therefore holds for a jammer whose step is complete at least 1.14 us before the reset opens, that is within about 3 us of CW-on at reset_cycles 63.
+
 ## Model
 
-The model (model/rishold_model.py) describes the channel as a differential half-circuit. The OTA is a Miller integrator with a slew limit, an output swing and one output pole. The summing node sees the input through Cin, the output through Cf and, in reset, the reset path. The residual is the sum of three terms: the step's settling, the offset held through reset, and the injection at release decaying with Rf Cf. The settled pass band and the noise (the OTA's input noise, the source, and Rf's 4kT/R through Cin) follow from the same parameters.
+The model (model/rishold_model.py) describes the channel as a differential half-circuit. The OTA is a Miller integrator with a slew limit, an output swing and one output pole. The summing node sees the input through Cin, the output through Cf and, in reset, the reset path. Cin's input plate is driven through a series resistance (the 200 ohm source and the input mux's gate), so while the summing node still moves at release the input plate lags it and owes it charge. The residual is the sum of three terms: the step's settling, the offset held through reset, and the injection at release decaying with Rf Cf. The settled pass band and the noise (the OTA's input noise, the source, and Rf's 4kT/R through Cin) follow from the same parameters.
 
-The model bench (model/bench.py) takes its parameters from four block runs at the run's corner and sample: the input and feedback network (Cin, Cf, Rf), the OTA with the core's switches (gain-bandwidth, input noise, reset path), the sequencer with the kit buffers (reset's edges against the clock), and the channel itself with a bench source in place of the sequencer (this sample's offset and injection, and a 625 ns reset in which the loop's parameters are fitted). On a mismatch sample it also runs the step bench on the same netlist at reset_cycles 63 and 7 for the transistors' figure, beside the block runs.
+The model bench (model/bench.py) takes its parameters from four block runs at the run's corner and sample: the input and feedback network (Cin, Cf, Rf), the OTA with the core's switches (gain-bandwidth, input noise, reset path), the sequencer with the kit buffers (reset's edges against the clock), and the channel itself with a bench source in place of the sequencer (this sample's offset and injection, and a 625 ns reset in which the loop's parameters are fitted). On a mismatch sample it then runs the step bench on the same netlist at reset_cycles 63 and 7 for the transistors' figure. The decks run one after another.
 
 | Corner | Residual at 7, model / extracted (mV) | Residual at 63, model / extracted (mV) | Agreement, worst sample |
 |---|---|---|---|
-| tt | 4.28 / 4.64, 4.38 / 4.51, 4.56 / 4.74 | 0.031 / 0.031, 0.018 / 0.020, 0.043 / 0.045 | 0.39 |
-| ss_cold | 24.4 / 25.2, 23.4 / 23.9, 23.6 / 24.2 | 0.031 / 0.029, 0.012 / 0.017, 0.034 / 0.039 | 0.16 |
-| ss_hot | 25.7 / 26.4, 25.5 / 26.0, 26.1 / 26.3 | 0.034 / 0.029, 0.015 / 0.023, 0.033 / 0.040 | 0.14 |
-| ff_hot | 4.55 / 4.75, 1.48 / 1.70, 1.64 / 1.87 | 0.032 / 0.033, 0.024 / 0.025, 0.050 / 0.051 | 0.63 |
+| tt | 3.52 / 3.95, 3.84 / 4.28, 3.63 / 4.01 | 0.118 / 0.117, 0.310 / 0.311, 0.207 / 0.208 | 0.54 |
+| ss_cold | 23.1 / 22.8, 23.2 / 23.1, 22.7 / 22.7 | 0.127 / 0.123, 0.303 / 0.310, 0.197 / 0.203 | 0.12 |
+| ss_hot | 25.7 / 26.4, 25.6 / 27.0, 25.3 / 26.6 | 0.128 / 0.122, 0.307 / 0.313, 0.203 / 0.208 | 0.26 |
+| ff_hot | 1.65 / 1.71, 5.00 / 4.63, 4.52 / 4.21 | 0.115 / 0.115, 0.311 / 0.312, 0.214 / 0.214 | 0.39 |
 
 The model's other figures from the same run (nominal, no mismatch):
 
-| Corner | Settled corner (kHz) | Upper corner (MHz) | Noise at 100 kHz (nV/rtHz) | Fitted summing-node capacitance (pF) |
-|---|---|---|---|---|
-| tt | 3.02 | 2.58 | 19.1 | 7.1 |
-| ss_cold | 1.97 | 2.43 | 15.9 | 9.6 |
-| ss_hot | 2.74 | 1.85 | 22.9 | 9.1 |
-| ff_hot | 4.58 | 2.56 | 21.2 | 4.0 |
+| Corner | Settled corner (kHz) | Upper corner (MHz) | Noise at 100 kHz (nV/rtHz) | Fitted summing-node capacitance (pF) | Fitted input resistance (ohm) |
+|---|---|---|---|---|---|
+| tt | 2.68 | 2.63 | 17.5 | 5.1 | 185 |
+| ss_cold | 1.75 | 2.34 | 14.3 | 7.1 | 149 |
+| ss_hot | 2.43 | 1.89 | 21.1 | 6.9 | 149 |
+| ff_hot | 4.07 | 2.96 | 18.7 | 0.0 | 313 |
+| sf_cold | 1.75 | 2.36 | 14.1 | 6.4 | 157 |
 
-The model's settled corner lies within 1% of the ac bench's at every corner. Its upper corner and noise are estimates from a one-pole OTA and are not held to a limit. The fitted summing-node capacitance is an effective value that makes the release follow the block run, not a drawn capacitance. At ss_hot on sample 1 the slew rate ran to the fit's bound (199 V/us), because that sample's trajectory did not limit it.
+The model's settled corner lies within 1% of the ac bench's at every corner. Its upper corner and noise are estimates from a one-pole OTA and are not held to a limit. The fitted summing-node capacitance and input resistance are effective values that make the release follow the block run, not drawn parts; at ff_hot the capacitance fits at its lower bound of zero. At reset_cycles 7 the model reads 9 to 11% low at tt. The input-plate term was added because ff_hot sample 1 missed the agreement row at reset_cycles 7 (1.13) without it, while a refit from the other samples' parameters returned the same minimum.
 
-Long records on the model, which `make model-records` makes. The target itself was not run here: its second step, `python3 scripts/model_records.py`, was run on the nominal model folders at tt and ss_hot of the clean-clone run of 766e770, the same kind of folder that its first step writes:
+Long records on the model, which `make model-records` makes, were last run on the first OTA and the 10.6 Mohm Rf (clean-clone run of 766e770) and were not run again on this circuit:
 
-- **Residual against reset length (300 mV step):** at tt, 76.5 mV at reset_cycles 3, 4.61 mV at 7, 0.68 mV at 11, and under 1 uV from 23 on. At ss_hot, 119 mV at 3, 26.0 mV at 7, 0.72 mV at 11, 1.26 mV at 15 (the loop undershoots), and 0.036 mV at 23. Every setting from 9 (tt) or 16 (ss_hot) meets 1 mV. A setting under 16 misses the residual row at ss_hot in the model.
-- **Steps of each sign and size at reset_cycles 63:** every step from -300 to +300 mV leaves the same residual as no step (0.5 uV at tt, 5.5 uV at ss_hot, nominal). At reset_cycles 7 the residual grows with the size and is symmetric within 2%: at ss_hot 0.67 mV for 50 mV, 1.35 mV for 100 mV, 3.84 mV for 200 mV and 26 mV for 300 mV.
-- **FM0 eye:** the 40 kbps eye 20 us after CW-on is 99.8 to 100.4% of the settled eye at every corner. The 300 mV step is gone by then at reset_cycles 63, and the high-pass droop is the same early as late.
+- **Residual against reset length (300 mV step):** at tt, 76.5 mV at reset_cycles 3, 4.61 mV at 7, 0.68 mV at 11, and under 1 uV from 23 on. At ss_hot, 119 mV at 3, 26.0 mV at 7, 0.72 mV at 11, 1.26 mV at 15 (the loop undershoots), and 0.036 mV at 23. Every setting from 9 (tt) or 16 (ss_hot) met 1 mV.
+- **Steps of each sign and size at reset_cycles 63:** every step from -300 to +300 mV left the same residual as no step. At reset_cycles 7 the residual grew with the size and was symmetric within 2%.
+- **FM0 eye:** the 40 kbps eye 20 us after CW-on was 99.8 to 100.4% of the settled eye at every corner.
 
 ## Curves
 
@@ -108,7 +132,7 @@ Long records on the model, which `make model-records` makes. The target itself w
 | FM0 eye at 40 kbps, model | doc/fm0_eye.png | `make model-records` (writes build/fm0_eye.png) |
 | Core layout | doc/core_layout.png | `make plot` |
 
-The step, pass band, reset-length and eye plots in doc/ were drawn from the run folders of the clean-clone run of 766e770, whose figures equal those above.
+The step plots (the tt plot from the three tt samples) and the pass band plot in doc/ were drawn from the run folders of the clean-clone run of 00dcae1 named above. The reset-length and eye plots are from the model records of 766e770, on the first OTA and the 10.6 Mohm Rf, and were not drawn again.
 
 ![Step response](step_corners.png)
 ![Pass band](passband.png)
@@ -118,18 +142,19 @@ The step, pass band, reset-length and eye plots in doc/ were drawn from the run 
 
 ## Planted faults
 
-Each is a patch under tests/faults/ that `signoff run` applies to a copy of the project. In both clean-clone runs every one turned its row from pass to fail.
+Each is a patch under tests/faults/ that `signoff run` applies to a copy of the project. In the clean-clone run of 00dcae1 every one turned its row from pass to fail.
 
 | Fault | Row that catches it |
 |---|---|
-| cboost gate driven from the inverted enable (OTA schematic and core drawing) | hf_corner |
+| cboost gate driven from the inverted enable (OTA schematic and core drawing) | hf_corner, 0.26 to 0.34 MHz |
 | Dummy drain joined to the output (core drawing, signoff/core.toml) | LVS |
-| Rf drawn from res_high_po | lf_corner, 17.1 to 26.9 kHz. The model bench on the patched copy at tt prints a settled corner of 22.1 kHz against 3.02 kHz |
+| Rf drawn from res_high_po | lf_corner, 15.3 to 24.0 kHz |
 | Reset count loaded with reset_cycles + 1 | sequencer_bench |
-| Settling term dropped from the model | model_agreement |
+| Settling term dropped from the model | model_agreement, 4.64 to 4.98 on all 12 samples |
 
 ## Notes
 
 - The noise figure is a .noise estimate at the settled operating point. It ignores the switching, because ngspice has no periodic noise analysis. The kit's poly resistors make no noise in ngspice, so Rf's 4kT/R is added by hand, as the noise deck prints.
 - ngspice drops res_xhigh_po's temperature coefficients, and every deck sets them again on Rf's body sources.
-- The residual rows run on three fixed mismatch samples a corner. A 100-sample run at tt and ff_hot (`make montecarlo`, README) gave abs(mean) + 3 sigma of 0.34 mV.
+- The residual rows run on three fixed mismatch samples a corner. A 100-sample run at tt and ff_hot (`make montecarlo`) gave abs(mean) + 3 sigma of 0.34 mV on the first OTA and was not run again on this circuit.
+- The decks that start at their operating point (step, offset, function, testmode, hd3) run the sequencer with a 64-period power-up hold, which the first strobe's count outlasts; the power-up, dead-start and re-arm rows run the product's 256 periods.

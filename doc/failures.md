@@ -46,11 +46,27 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **A threshold of 0.9 V on the release measures.** The decks found reset's release at 0.9 V, 56% of the supply at 1.62 V. They now use vdd/2.
 - **Output common mode low on mismatch samples.** With the powerup bench on three samples at tt the output common mode sat 15 to 22 mV below vcm and kick reached 0.38 V, while the nominal run read 0.7 mV. By a hand estimate from the kit's mismatch coefficients, the CMFB's 35 uS turns each 1% between the loads' current and half the tail's into about 6 mV, and the small PMOS reference branch (10 uA on 32 um2) was the largest single contributor. That branch now runs at 40 uA on four times the area, and the three samples read 6 to 15 mV on the schematic and 2.8 to 9.8 mV with the core extracted.
 
+## Common-mode control
+
+- **Output common mode off by up to 25 mV on mismatch.** With 35 uS of CM transconductance every 0.1 uA between the tail, the loads and their reference moves the output common mode by about 3 mV, and the mirrors were small (the tail 72 um2 at gm/ID 14, the CMFB diode 13.5 um2 of pfet_01v8_lvt, whose threshold sigma is 10.9 mV um). Per-device sensitivities times the kit's sigma summed to 9.3 mV at ss_cold. Every mirror device in the balance now comes from a large unit, and the load reference sits in the core beside the tail and the loads.
+- **Larger loads at the edge of saturation.** The 9/6 um loads at gm/ID 6 had 0.46 V of VSD at ff_hot against their diode's 0.67 V, and the nominal error rose from 2.5 to 7.5 mV there. A resistor in each reference diode's drain (5.2 kohm at 40 uA, 20 kohm at 10 uA) now gives the diode the loads' VSD.
+- **CM phase margin down to 53 degrees.** The CMFB diode and mirrors at 3/4 um put a pole near 16 MHz on their gate node, and pm_cm fell from 57.9 to 53.1 degrees at ff_hot with the core extracted. The sense capacitors went from 0.1 to 0.4 pF, so that the divider stays flat against the CMFB pair's gate through the crossover, and pm_cm is 60.4 degrees.
+- **False operating points again.** With the new OTA and the 12 Mohm Rf the ac deck's first point failed from its guess at sf_cold and at ss_cold, and gmin or source stepping walked to res_xhigh_po's branch where the body's resistance turns negative (summing nodes at 2.7 V, Rf's inner nodes at -4 kV), so lf_corner could not be read. Which corner failed moved with every change of the guess or options. benches/op_start.spice and the stability deck now check that the outputs sit at vcm and the summing nodes at the outputs, and try source stepping and then a 100 us transient operating point before they fail the run.
+- **Start-up clamp made the dead state stable.** An NMOS that held kick low whenever the reset was open stopped the oscillation after an early release, but in released operation nothing then left the dead state, and the decks with no transient found it (ac at ff_hot, ss_cold and sf_cold). The clamp was taken out.
+- **A dead channel read as a residual.** A channel whose outputs sat at 0 V showed no differential output, and the residual row read it as met (a run on a half-edited netlist gave 0.004 mV). The step measurement now fails the run when the output common mode is more than 0.1 V from vcm.
+
+## CI time
+
+- **Three ngspice processes in one signoff slot.** The model bench started its two step decks beside the block runs, so a slot used three cores. The decks now run one after another.
+- **The clock sets the step count.** The transient decks spent 16 us in the power-up hold, where each 62.5 ns clock period still takes about 14 time points. The decks that start at their operating point run a build with a 64-period hold, and CW-on moved from 18 to 6 us. The extracted core after the repair has 214 devices, and a time point costs about 50% more than before, which took most of what the hold gave back.
+- **The model's planted fault runs on two slots.** signoff plants its faults side by side and gives each a share of the cores, two of eight for four faults. The others end within minutes, and the settling fault then runs the model bench's twelve samples two at a time, each with its block runs, its fit and two step decks one after another, for about 20 minutes. With the step decks beside the block runs, as before, the same phase took 7 minutes, but the spec phase then put three processes in a slot.
+- **Noise plot named by number.** The noise deck selected its spectrum as `noise1`, and the operating-point check that runs first moved the numbering, so the run stopped. The deck now reads the current plot after the analysis.
+
 ## Layout
 
 - **Open-loop crossing taken for the gain-bandwidth product.** The core's row first read the OTA's open-loop unity-gain frequency with 7 pF a side, 14 MHz at tt, because the output pole near 10 MHz lies below the gain-bandwidth product there. The closed loops cross near 2.5 MHz, where that pole costs little, so the row reads the gain times the frequency at 1 MHz, 26.7 MHz at tt, and the deck prints the crossing beside it.
 - **MIM units over the generator's limit.** Magic's MIM procedure draws at most 30 um a side, so each 38.6 um cboost unit became two units of 27.29 um in the schematic and the drawing.
-
+- **Stale devices from an earlier build.** The device generator deleted the old GDS files but kept Magic's .mag files, so `load` opened the old cell and drew the new device over it, and about 1000 DRC errors appeared in a reused build folder. The .mag files go too.
 
 ## Sequencer
 
