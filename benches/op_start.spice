@@ -18,8 +18,8 @@
 * source stepping and then a 100 us transient operating point are tried in turn. The check allows
 * the outputs 50 mV from vcm and the summing nodes 200 mV from the outputs, because junction
 * leakage through Rf's 12 Mohm moves the summing nodes some tens of millivolts at 85 C; the false
-* points lie volts away. The options that
-* found the right branch stay set, so the deck's own analyses solve the same point again.
+* points lie volts away. The options that found the right branch stay set, so the deck's own
+* analyses solve the same point again.
 .control
 op
 let op_vocm = (v(outp) + v(outn)) / 2

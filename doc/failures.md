@@ -52,6 +52,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Larger loads at the edge of saturation.** The 9/6 um loads at gm/ID 6 had 0.46 V of VSD at ff_hot against their diode's 0.67 V, and the nominal error rose from 2.5 to 7.5 mV there. A resistor in each reference diode's drain (5.2 kohm at 40 uA, 20 kohm at 10 uA) now gives the diode the loads' VSD.
 - **CM phase margin down to 53 degrees.** The CMFB diode and mirrors at 3/4 um put a pole near 16 MHz on their gate node, and pm_cm fell from 57.9 to 53.1 degrees at ff_hot with the core extracted. The sense capacitors went from 0.1 to 0.4 pF, so that the divider stays flat against the CMFB pair's gate through the crossover, and pm_cm is 60.4 degrees.
 - **False operating points again.** With the new OTA and the 12 Mohm Rf the ac deck's first point failed from its guess at sf_cold and at ss_cold, and gmin or source stepping walked to res_xhigh_po's branch where the body's resistance turns negative (summing nodes at 2.7 V, Rf's inner nodes at -4 kV), so lf_corner could not be read. Which corner failed moved with every change of the guess or options. benches/op_start.spice and the stability deck now check that the outputs sit at vcm and the summing nodes at the outputs, and try source stepping and then a 100 us transient operating point before they fail the run.
+- **No released operating point at one crossing.** At fs, 1.98 V, 85 C the stability deck's released point failed every fallback (gmin stepping, a transient operating point, source stepping) or left the outputs off vcm, so `make crossed` measured no margins there. A first check that held the summing nodes within 20 mV of the outputs also sent correct points down the fallbacks, because junction leakage through Rf moves them some tens of millivolts at 85 C; the check now allows 200 mV. The crossing stays a listed miss.
 - **Start-up clamp made the dead state stable.** An NMOS that held kick low whenever the reset was open stopped the oscillation after an early release, but in released operation nothing then left the dead state, and the decks with no transient found it (ac at ff_hot, ss_cold and sf_cold). The clamp was taken out.
 - **A dead channel read as a residual.** A channel whose outputs sat at 0 V showed no differential output, and the residual row read it as met (a run on a half-edited netlist gave 0.004 mV). The step measurement now fails the run when the output common mode is more than 0.1 V from vcm.
 
