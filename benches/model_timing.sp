@@ -28,7 +28,7 @@ Ctest_out_en test_out_en 0 100f
 
 .control
 set num_threads=1
-save v(reset) v(clk)
+save v(reset)
 tran 1n 7u
 meas tran release1 when v(reset)=$&half_vdd fall=1
 meas tran close2 when v(reset)=$&half_vdd rise=2

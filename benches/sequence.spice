@@ -2,12 +2,19 @@
 * KLU solves these transient runs about a tenth faster than the default with the same figures.
 .option klu
 
-* CLOCK AND PINS
+* CLOCK
+* The clock reaches nothing but the sequencer's RTL, so it is an event-driven 16 MHz ring in the
+* digital domain, rising 11.5 ns + k 62.5 ns as the converted pulse source did before. A voltage
+* source puts four breakpoints in every period, three quarters of the channel's time points.
+Vclk_run clk_run_source 0 pwl(0 0 10.499n 0 10.5n {vdd})
+Aclk_run [clk_run_source] [clk_run] seq_adc
+Aclk [clk_run clk_d] clk_d clk_ring
+.model clk_ring d_nand rise_delay=31.25n fall_delay=31.25n
+
+* PINS
 * a first strobe releases the power-up reset, CW-on comes at t_cw, and rst_n is pulsed low for
 * 1 us at t_rearm (by default after every run ends)
 .param t_rearm = 1
-Vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
-Rclk clk_source clk 50
 Vrst rst_source 0 pwl(0 0 0.2u 0 0.201u {vdd} {t_rearm} {vdd} {t_rearm + 1n} 0 {t_rearm + 1u} 0
 + {t_rearm + 1.001u} {vdd})
 Rrst rst_source rst_n 50
@@ -30,8 +37,8 @@ Vrc0 rc0 0 {vdd * (reset_cycles - 2 * floor(reset_cycles / 2))}
 * vector nodes go most significant bit first, so clk is in[10] and reset is out[1]. The deck
 * includes the model seq_cosim with the build that it runs (sequencer_hold.spice or
 * sequencer_short_hold.spice).
-Aseq_in [clk rst_n cw_on test_pin rc6 rc5 rc4 rc3 rc2 rc1 rc0]
-+ [clk_d rst_n_d cw_on_d test_d rc6_d rc5_d rc4_d rc3_d rc2_d rc1_d rc0_d] seq_adc
+Aseq_in [rst_n cw_on test_pin rc6 rc5 rc4 rc3 rc2 rc1 rc0]
++ [rst_n_d cw_on_d test_d rc6_d rc5_d rc4_d rc3_d rc2_d rc1_d rc0_d] seq_adc
 Aseq [clk_d rst_n_d cw_on_d test_d rc6_d rc5_d rc4_d rc3_d rc2_d rc1_d rc0_d]
 + [reset_d test_out_en_d] seq_cosim
 Aseq_out [reset_d test_d test_out_en_d] [reset_dac test_dac test_out_en_dac] seq_dac

@@ -24,7 +24,7 @@ STROBE = 6e-6
 STEP = 0.3
 STEP_EDGE = 100e-9
 PERIOD = 62.5e-9
-FIRST_EDGE = 10.5e-9    # clock source's first rising edge through vdd/2
+FIRST_EDGE = 11.5e-9    # a rising edge of the sequencer's clock
 INSTANT = 21e-6         # 15 us after CW-on, the step deck's last point
 RESET_CYCLES = (63, 7)
 

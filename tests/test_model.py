@@ -84,6 +84,18 @@ def test_settling_term_falls_with_reset_length():
     assert abs(left_long) < 1e-5
 
 
+def test_residual_keeps_a_step_that_the_reset_left_unsettled():
+    # with a fast OTA the stored error decays as R Cf in reset, so 1 us of reset after the step
+    # leaves the 300 mV step times exp(-1 us / 199 ns) at the input, 2.0 mV
+    loop = ideal_loop(gbw=2e9, output_pole=1e10)
+    window = model.Window(0.0, 1.1e-6)
+    sample = model.Sample(offset=0.0, injection=0.0)
+    tau = 1 / (1 / loop.r_reset + 1 / loop.rf) * loop.cf
+    expected = 0.3 * math.exp(-(1e-6 - 0.5e-9) / tau) * math.exp(-10e-9 / 50e-6)
+    residual = model.residual_in(loop, sample, 0.3, 0.1e-6, 1e-9, window, 1.11e-6)
+    assert residual == pytest.approx(expected, rel=0.03)
+
+
 # INJECTION AND OFFSET
 
 def test_injection_decays_with_rf_cf():
@@ -267,10 +279,15 @@ def test_bench_timing_matches_the_decks():
     assert re.search(r"tran 10n 21u", step)
     assert re.search(r"\.param step_delay = 0\n", step) and re.search(r"\.param step_edge = 100n\n", step)
     assert re.search(r"pwl\(0 0\.9 \{t_cw \+ step_delay\} 0\.9 \{t_cw \+ step_delay \+ step_edge\} 1\.05\)", step)
+    # the ring starts 1 ns (the converter's delay) after its enable and first rises a period later
     sequence = (ROOT / "benches" / "sequence.spice").read_text()
-    assert "pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)" in sequence
+    enable = re.search(r"Vclk_run clk_run_source 0 pwl\(0 0 [0-9.]+n 0 ([0-9.]+)n \{vdd\}\)", sequence)
+    half = re.search(r"\.model clk_ring d_nand rise_delay=([0-9.]+)n fall_delay=([0-9.]+)n", sequence)
+    assert enable and half and half.group(1) == half.group(2)
+    first_rise = (float(enable.group(1)) + 1 + 2 * float(half.group(1))) * 1e-9
+    assert bench.PERIOD == pytest.approx(2 * float(half.group(1)) * 1e-9)
+    assert (first_rise - bench.FIRST_EDGE) / bench.PERIOD == pytest.approx(1.0)
     assert bench.STROBE == 6e-6 and bench.INSTANT == 21e-6 and bench.STEP == 0.3
-    assert bench.PERIOD == 62.5e-9 and bench.FIRST_EDGE == 10.5e-9
     loop = (ROOT / "benches" / "model_loop.sp").read_text()
     assert ".param t_step = 5u" in loop
     assert bench.LOOP_STEP == 5e-6
