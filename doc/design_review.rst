@@ -96,7 +96,8 @@ sf_cold.
        model bench compares on the same netlist and seeds at reset_cycles 63 and 7; its
        agreement was 0.11 to 0.63 over the four corners' samples, and the planted fault
        model_settling_dropped turned it from pass to fail (``.ci/run`` on a clean clone of
-       766e770).
+       766e770, and 4.64 to 4.98 on 00dcae1). Since 2319b7c that fault is held by the model's
+       own test of a step that the reset leaves unsettled, in seconds (R29).
      - Closed
    * - R8
      - Rf given in squares is 29% high in the kit's model.
@@ -394,7 +395,7 @@ not answered here. Figures below are from ``.ci/run`` on a clean clone of commit
        and rearm keep the product's 256 periods. The transient decks step at 10 ns at most
        (figures equal to four digits against 2 ns at tt) and use KLU.
      - ``.ci/run`` on a clean clone of 00dcae1 with an empty HOME: 2956 s, green, SIGNOFF PASS on both configurations. The rows took 1566 s (about 12300 core-seconds; the model bench 3285 over 17 runs, powerup 1884 over 20, offset 1735 over 60, step 1382, rearm 1138 over 2, the longest single run rearm at 574 s) and the faults 1317 s. The first run with every repair and the old row order took 1939 s for the rows alone (signoff run on 8590190 with the model half-edited).
-     - Open: 49 minutes against the 30-minute aim (signoff/pending). The extracted core grew to 214 devices with the matched units, and a time point now costs about 50% more, which took most of what the shorter hold gave back. signoff runs the four faults side by side on two slots each, so the model settling fault runs its twelve samples two at a time for about 20 minutes
+     - Closed by R29: 255 s of wall time on a clean clone of 2319b7c
    * - R23
      - The README needed pip before its two commands, gave vdd/2's reason backwards, and
        doc/step_corners.png showed no step.
@@ -403,4 +404,47 @@ not answered here. Figures below are from ``.ci/run`` on a clean clone of commit
        README gives the reason of R15; the step plot's left panel spans the step's arrival to
        the reset's opening, with the input step on a second axis and the legend outside.
      - A fresh clone's ``make step`` and ``make check``.
+     - Closed
+
+Review of the common-mode repair
+--------------------------------
+
+The repair was run again on a clean clone of 707c434 and its netlists and decks were read (R29
+to R34). R30 to R34 belong to the common-mode work at the corner crossings and are not answered
+here. The figures of R29 are from ``.ci/run`` on clean clones of 707c434 and 2319b7c with an
+empty HOME, run one after the other on one 8-core machine in one session.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 26 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with figure
+     - Status
+   * - R29
+     - CI could not land on a two-core machine. ``.ci/run`` on 707c434 used 5406 s of CPU time
+       (1101 s of wall time on 8 cores). Machines of this kind may have two cores and run 2.5
+       times slower, which would need about two hours against CI's 120 minutes. The step deck
+       at tt spent 9779 time points on its 21 us, three quarters of them at the clock's four
+       breakpoints a period, and the model settling fault reran the model bench's twelve
+       samples (879 s of run time).
+     - Serious
+     - The clock reaches only the sequencer's RTL, so it is an event-driven ring in ngspice's
+       digital domain (a d_nand with 31.25 ns delays, rising at 11.5 ns + k 62.5 ns as the
+       converted pulse did) and sets no breakpoints. d_cosim runs Icarus only over accepted
+       steps, and its outputs now leave 12 ns after the clock edge, more than the largest step
+       of 10 ns, so that no output cuts back a step that Icarus has run past. The model's
+       settling fault is caught by the model's own test of an unsettled reset. ``.ci/run``
+       prints its CPU time beside its wall time.
+     - ``.ci/run`` on 2319b7c: 1657 s of CPU time (31% of 707c434's) and 255 s of wall time,
+       SIGNOFF PASS on both configurations. The step deck at tt takes 2580 time points. Every
+       row's figures lie within 1% of 707c434's except model_agreement, 0.026 to 0.49 against
+       0.076 to 0.54. Its residual at reset_cycles 7 follows the reset's closing while the
+       outputs still slew after the step, and the closing now comes 11 ns later. On 707c434
+       the step moved 11 ns earlier gave 3.36 to 3.69 mV at tt (``signoff sim`` with ``--at
+       reset_cycles=7 --at step_delay=-11n``) against 3.36 to 3.68 mV on 2319b7c and 3.95 to
+       4.28 mV on 707c434 as it was.
      - Closed

@@ -21,7 +21,7 @@ Every analog block is at transistor level and the sequencer is SystemVerilog. Th
 
 ## Results
 
-The figures below are from `signoff run signoff/rishold.toml` in `.ci/run` on a clean clone of commit 00dcae1 with an empty HOME (its spec/table.md and spec/values.csv), with the core extracted (C only) and the other blocks as schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and sf_cold (sf, 1.62 V, -40 C, res and cap high), with three fixed mismatch samples a corner for the residual and the model, and 30 at tt (offset, cm_offset) and at ss_cold (cm_offset). `.ci/run` took 2956 s of wall time on 8 cores: 1566 s for the rows of signoff/rishold.toml and 1317 s for its four planted faults, of which the model settling fault, which signoff runs on two of the eight slots, took most. That misses the 30-minute aim, as signoff/pending records. Every row of signoff/rishold.toml was met, and `signoff run signoff/core.toml` in the same run gave SIGNOFF PASS (DRC, LVS, extraction and the core's gain-bandwidth row). doc/datasheet.md has every row with its source (extracted, model, RTL or flow), the model's figures and records, and the curves.
+The figures below are from `signoff run signoff/rishold.toml` in `.ci/run` on a clean clone of commit 2319b7c with an empty HOME (its spec/table.md and spec/values.csv), with the core extracted (C only) and the other blocks as schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and sf_cold (sf, 1.62 V, -40 C, res and cap high), with three fixed mismatch samples a corner for the residual and the model, and 30 at tt (offset, cm_offset) and at ss_cold (cm_offset). On an 8-core machine `.ci/run` took 1657 s of CPU time and 255 s of wall time there, against 5406 s and 1101 s for commit 707c434 on the same machine in the same session. Every row of signoff/rishold.toml was met, and `signoff run signoff/core.toml` in the same run gave SIGNOFF PASS (DRC, LVS, extraction and the core's gain-bandwidth row). doc/datasheet.md has every row with its source (extracted, model, RTL or flow), the model's figures and records, and the curves.
 
 | Row | Limit | Typical (tt) | Worst | Where |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ The figures below are from `signoff run signoff/rishold.toml` in `.ci/run` on a 
 | lf_corner | at most 5 kHz | 2.67 kHz | 4.05 kHz | ff_hot |
 | hf_corner | at least 1.5 MHz | 2.57 MHz | 1.89 MHz | ss_hot |
 | offset, abs(mean) + 3 sigma | within 10 mV | 5.20 mV | | tt, 30 samples |
-| cm_offset, signed output common-mode error, abs(mean) + 3 sigma (project row) | within 20 mV | 7.50 mV | 8.00 mV | ss_cold, 30 samples |
+| cm_offset, signed output common-mode error, abs(mean) + 3 sigma (project row) | within 20 mV | 7.50 mV | 7.99 mV | ss_cold, 30 samples |
 | noise at 100 kHz (.noise estimate, ignores switching) | at most 30 nV/rtHz | 16.2 | 19.3 | ss_hot |
 | test_dc_error (outputs at vdd/2) | at most 0.5 mV | 0.027 mV | 0.064 mV | ss_cold |
 | test_dc_error_09v (project row, each output in turn at 0.9 V) | at most 0.5 mV | 0.027 mV | 0.298 mV | ss_cold |
@@ -43,11 +43,11 @@ The figures below are from `signoff run signoff/rishold.toml` in `.ci/run` on a 
 | startup (cm error 20 us after the ramp) | at most 20 mV | 1.67 mV | 3.27 mV | ss_hot |
 | startup_samples (project row, three samples) | at most 20 mV | 0.90, 7.03, 3.65 mV | 8.99 mV | ss_hot sample 2 |
 | kick_off (project row, start-up gate idle, three samples) | at most 0.3 V | 0.077, 0.078, 0.077 V | 0.093 V | ff_hot sample 2 |
-| dead_start (project row, from 0 V at full supply) | at most 20 mV | 1.71 mV | 7.72 mV | ss_cold |
+| dead_start (project row, from 0 V at full supply) | at most 20 mV | 1.71 mV | 7.67 mV | ss_cold |
 | rearm (project row, early release in a 100 us ramp, then rst_n) | at most 20 mV | | 3.15 mV | ff_hot |
 | core_gbw (signoff/core.toml, core alone, 7 pF a side) | at least 17 MHz | 26.9 MHz | 21.5 MHz | ss_hot |
 | hd3 (stretch) | at most -50 dBc | -70.0 dBc | -64.5 dBc | ff_hot |
-| model_agreement (model against extracted, at reset_cycles 63 and 7) | at most 1 | 0.54, 0.51, 0.47 | 0.54 | tt sample 1 |
+| model_agreement (model against extracted, at reset_cycles 63 and 7) | at most 1 | 0.087, 0.040, 0.026 | 0.49 | ff_hot sample 1 |
 | eye_model (stretch, model) | at least 80% | 100.2% | 99.9% | sf_cold |
 | sequencer_bench, sequencer_reset (RTL) | 0 | 0, 0 | | 4610 checks |
 | sequencer_setup, sequencer_hold (flow, slow and fast, 5% derate) | at least 0 ns | | 9.38, 0.147 ns | |
@@ -57,7 +57,7 @@ Every transistor figure in the table is extracted in this sense: the channel wit
 
 ### Jammer arrival
 
-`make arrival JOBS=8` on commit 479933f ran the step bench at tt and ss_hot on three samples with the step's start swept from 1.2 us before CW-on to 3.8 us after it (100 ns edges) and with ramps of 1, 3 and 5 us from CW-on. The reset opened 4.14 us after CW-on. Every sample met 1 mV for a step complete 1.14 us or more before the reset opened, and 0.64 us at tt. The misses: at ss_hot a step complete 1.04 us before the opening left 1.03 mV on sample 1 (the others 0.79 and 0.66 mV), 0.64 us before it 7.1 to 7.5 mV, and 0.24 us before it 142 mV; at tt 0.44 us before it 14 mV. A 5 us ramp from CW-on left 54 to 59 mV at both corners. Its table is build/arrival/table.md.
+`make arrival JOBS=8` on commit 479933f ran the step bench at tt and ss_hot on three samples with the step's start swept from 1.2 us before CW-on to 3.8 us after it (100 ns edges) and with ramps of 1, 3 and 5 us from CW-on. The reset opened 4.14 us after CW-on. Every sample met 1 mV for a step complete 1.14 us or more before the reset opened, and 0.64 us at tt. The misses: at ss_hot a step complete 1.04 us before the opening left 1.03 mV on sample 1 (the others 0.79 and 0.66 mV), 0.64 us before it 7.1 to 7.5 mV, and 0.24 us before it 142 mV; at tt 0.44 us before it 14 mV. A 5 us ramp from CW-on left 54 to 59 mV at both corners. Its table is build/arrival/table.md. Since commit 2319b7c the benches' sequencer drives its outputs 12 ns after the clock edge in place of 1 ns, so both reset edges come 11 ns later and the reset opens 4.149 us after CW-on. The sweep was not run again.
 
 ### Corner crossings
 
@@ -171,4 +171,4 @@ rst_n asserts at once and is released through a two-flop synchroniser. After its
 | seq_flow | the kit's OpenROAD flow on the sequencer, timed at its slow and fast corners (flow/seq_flow.py) | setup_slack_ns, hold_slack_ns, route_violations |
 | core_gbw | the core alone, open loop with 7 pF a side (signoff/core.toml) | gbw_mhz |
 
-The transient decks run the sequencer in Icarus through d_cosim and drive the channel through the kit buffers. powerup, deadstart and rearm run the product's build (build/rtl/rishold_seq.vvp). The decks that start the channel at its operating point with `.ic` (step, offset, function, testmode, hd3 and the model's timing block) run a build with a 64-period power-up hold (build/rtl/rishold_seq_short_hold.vvp), which the first strobe's 64-period count outlasts anyway, so that no simulated time goes to a hold that no figure needs. The .ac, .noise and stability decks hold the sequencer's outputs at each state with sources, because those analyses have no clock. benches/measure.py computes the figures from the vectors that the decks write, and tests/ holds its tests and those of the gm/ID extraction.
+The transient decks run the sequencer in Icarus through d_cosim and drive the channel through the kit buffers. The 16 MHz clock reaches nothing but the sequencer, so it is an event-driven ring in ngspice's digital domain with its rising edges at 11.5 ns + k 62.5 ns, and it sets no analog breakpoints. d_cosim runs Icarus only over accepted time steps, and the sequencer's outputs leave 12 ns after the clock edge, more than the largest time step of 10 ns, so that no output cuts back a step that Icarus has already run past. powerup, deadstart and rearm run the product's build (build/rtl/rishold_seq.vvp). The decks that start the channel at its operating point with `.ic` (step, offset, function, testmode, hd3 and the model's timing block) run a build with a 64-period power-up hold (build/rtl/rishold_seq_short_hold.vvp), which the first strobe's 64-period count outlasts anyway, so that no simulated time goes to a hold that no figure needs. The .ac, .noise and stability decks hold the sequencer's outputs at each state with sources, because those analyses have no clock. benches/measure.py computes the figures from the vectors that the decks write, and tests/ holds its tests and those of the gm/ID extraction.

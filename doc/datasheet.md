@@ -31,7 +31,7 @@ Rishold is the receive-baseband offset canceller for the I channel of a mobile U
 
 ## Characteristics
 
-Every figure below is from `.ci/run` on a clean clone of commit 00dcae1 with an empty HOME, which ran `signoff run` on signoff/rishold.toml and signoff/core.toml. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low) and sf_cold (sf, 1.62 V, -40 C, res and cap high). Rows on mismatch samples use the locked fixed seeds. The Source column says what was simulated:
+Every figure below is from `.ci/run` on a clean clone of commit 2319b7c with an empty HOME, which ran `signoff run` on signoff/rishold.toml and signoff/core.toml. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low) and sf_cold (sf, 1.62 V, -40 C, res and cap high). Rows on mismatch samples use the locked fixed seeds. The Source column says what was simulated:
 
 - **extracted**: the whole channel in ngspice with the drawn core extracted (C only) and the other blocks as schematics with estimated wire loads.
 - **model**: the Python model, with parameters fitted to block runs of the same corner and sample.
@@ -44,7 +44,7 @@ Every figure below is from `.ci/run` on a clean clone of commit 00dcae1 with an 
 | Settled low-frequency corner | at most 5 kHz | 2.67 kHz | 4.05 kHz | ff_hot | extracted |
 | Upper -3 dB corner | at least 1.5 MHz | 2.57 MHz | 1.89 MHz | ss_hot | extracted |
 | Output offset after reset, abs(mean) + 3 sigma | within 10 mV | 5.20 mV | | tt, 30 samples | extracted |
-| Output common mode from vcm after reset, signed, abs(mean) + 3 sigma (project row) | within 20 mV | 7.50 mV | 8.00 mV | ss_cold, 30 samples | extracted |
+| Output common mode from vcm after reset, signed, abs(mean) + 3 sigma (project row) | within 20 mV | 7.50 mV | 7.99 mV | ss_cold, 30 samples | extracted |
 | Input-referred noise at 100 kHz (.noise estimate that ignores the switching) | at most 30 nV/rtHz | 16.2 | 19.3 | ss_hot | extracted |
 | Test mode, DC error to the test-out pad (outputs at vdd/2) | at most 0.5 mV | 0.027 mV | 0.064 mV | ss_cold | extracted |
 | Test mode, DC error with each output at 0.9 V (project row) | at most 0.5 mV | 0.027 mV | 0.298 mV | ss_cold | extracted |
@@ -57,11 +57,11 @@ Every figure below is from `.ci/run` on a clean clone of commit 00dcae1 with an 
 | Start-up, output common-mode error 20 us after the ramp | at most 20 mV | 1.67 mV | 3.27 mV | ss_hot | extracted |
 | Start-up on three samples (project row) | at most 20 mV | | 8.99 mV | ss_hot sample 2 | extracted |
 | Start-up device's gate when idle (project row) | at most 0.3 V | | 0.093 V | ff_hot sample 2 | extracted |
-| Dead start from 0 V at full supply (project row) | at most 20 mV | 1.71 mV | 7.72 mV | ss_cold | extracted |
+| Dead start from 0 V at full supply (project row) | at most 20 mV | 1.71 mV | 7.67 mV | ss_cold | extracted |
 | Re-arm after an early release in a 100 us ramp (project row) | at most 20 mV | | 3.15 mV | ff_hot | extracted |
 | Core gain-bandwidth product, 7 pF a side (signoff/core.toml) | at least 17 MHz | 26.9 MHz | 21.5 MHz | ss_hot | extracted |
 | HD3, 100 kHz at 400 mVpp out (stretch) | at most -50 dBc | -70.0 dBc | -64.5 dBc | ff_hot | extracted |
-| Model agreement on the 15 us residual | at most 1 | 0.54, 0.51, 0.47 | 0.54 | tt sample 1 | model against extracted |
+| Model agreement on the 15 us residual | at most 1 | 0.087, 0.040, 0.026 | 0.49 | ff_hot sample 1 | model against extracted |
 | FM0 eye at 40 kbps, 20 us after CW-on, share of settled (stretch) | at least 80% | 100.2% | 99.9% | sf_cold | model |
 | Sequencer bench failures | 0 | 0 | | 4610 checks in 16 scenarios | RTL |
 | Sequencer outputs unknown after reset | 0 | 0 | | | RTL |
@@ -73,7 +73,7 @@ Both configurations ended with SIGNOFF PASS. The core's DRC is clean and its LVS
 
 ### Jammer arrival
 
-The residual row holds for a step at the strobe. `make arrival` (commit 479933f, tt and ss_hot, three samples) swept the step's start and its ramp time against the reset, which opened 4.14 us after CW-on:
+The residual row holds for a step at the strobe. `make arrival` (commit 479933f, tt and ss_hot, three samples) swept the step's start and its ramp time against the reset, which opened 4.14 us after CW-on. Since 2319b7c the benches' sequencer drives its outputs 12 ns after the clock edge in place of 1 ns, so the reset opens 4.149 us after CW-on, and the sweep was not run again:
 
 | Step complete before the reset opens | tt, worst sample | ss_hot, worst sample |
 |---|---|---|
@@ -98,10 +98,10 @@ The model bench (model/bench.py) takes its parameters from four block runs at th
 
 | Corner | Residual at 7, model / extracted (mV) | Residual at 63, model / extracted (mV) | Agreement, worst sample |
 |---|---|---|---|
-| tt | 3.52 / 3.95, 3.84 / 4.28, 3.63 / 4.01 | 0.118 / 0.117, 0.310 / 0.311, 0.207 / 0.208 | 0.54 |
-| ss_cold | 23.1 / 22.8, 23.2 / 23.1, 22.7 / 22.7 | 0.127 / 0.123, 0.303 / 0.310, 0.197 / 0.203 | 0.12 |
-| ss_hot | 25.7 / 26.4, 25.6 / 27.0, 25.3 / 26.6 | 0.128 / 0.122, 0.307 / 0.313, 0.203 / 0.208 | 0.26 |
-| ff_hot | 1.65 / 1.71, 5.00 / 4.63, 4.52 / 4.21 | 0.115 / 0.115, 0.311 / 0.312, 0.214 / 0.214 | 0.39 |
+| tt | 3.30 / 3.36, 3.65 / 3.68, 3.42 / 3.41 | 0.118 / 0.118, 0.310 / 0.311, 0.207 / 0.208 | 0.087 |
+| ss_cold | 22.8 / 22.2, 22.6 / 22.4, 22.0 / 22.1 | 0.127 / 0.123, 0.303 / 0.310, 0.197 / 0.203 | 0.14 |
+| ss_hot | 25.0 / 25.2, 24.8 / 25.7, 24.6 / 25.3 | 0.128 / 0.122, 0.307 / 0.313, 0.203 / 0.208 | 0.17 |
+| ff_hot | 1.72 / 1.91, 4.97 / 4.93, 4.50 / 4.41 | 0.115 / 0.115, 0.311 / 0.312, 0.214 / 0.214 | 0.49 |
 
 The model's other figures from the same run (nominal, no mismatch):
 
@@ -113,7 +113,7 @@ The model's other figures from the same run (nominal, no mismatch):
 | ff_hot | 4.07 | 2.96 | 18.7 | 0.0 | 313 |
 | sf_cold | 1.75 | 2.36 | 14.1 | 6.4 | 157 |
 
-The model's settled corner lies within 1% of the ac bench's at every corner. Its upper corner and noise are estimates from a one-pole OTA and are not held to a limit. The fitted summing-node capacitance and input resistance are effective values that make the release follow the block run, not drawn parts; at ff_hot the capacitance fits at its lower bound of zero. At reset_cycles 7 the model reads 9 to 11% low at tt. The input-plate term was added because ff_hot sample 1 missed the agreement row at reset_cycles 7 (1.13) without it, while a refit from the other samples' parameters returned the same minimum.
+The model's settled corner lies within 1% of the ac bench's at every corner. Its upper corner and noise are estimates from a one-pole OTA and are not held to a limit. The fitted summing-node capacitance and input resistance are effective values that make the release follow the block run, not drawn parts; at ff_hot the capacitance fits at its lower bound of zero. At reset_cycles 7 the model reads within 2% at tt and 10% low at ff_hot sample 1. The residual there depends steeply on when the reset closes, because the outputs are still slewing after the step: the clean clone of 707c434, whose sequencer's outputs came 11 ns earlier, read 3.95 to 4.28 mV on the transistors at tt, and the same tree with the step moved 11 ns earlier read 3.36 to 3.69 mV (`signoff sim` with `--at reset_cycles=7 --at step_delay=-11n`), which the present 3.36 to 3.68 mV match. The input-plate term was added because ff_hot sample 1 missed the agreement row at reset_cycles 7 (1.13) without it, while a refit from the other samples' parameters returned the same minimum.
 
 Long records on the model, which `make model-records` makes, were last run on the first OTA and the 10.6 Mohm Rf (clean-clone run of 766e770) and were not run again on this circuit:
 
@@ -132,7 +132,7 @@ Long records on the model, which `make model-records` makes, were last run on th
 | FM0 eye at 40 kbps, model | doc/fm0_eye.png | `make model-records` (writes build/fm0_eye.png) |
 | Core layout | doc/core_layout.png | `make plot` |
 
-The step plots (the tt plot from the three tt samples) and the pass band plot in doc/ were drawn from the run folders of the clean-clone run of 00dcae1 named above. The reset-length and eye plots are from the model records of 766e770, on the first OTA and the 10.6 Mohm Rf, and were not drawn again.
+The step plots (the tt plot from the three tt samples) and the pass band plot in doc/ were drawn from the run folders of the clean-clone run of 2319b7c named above. The reset-length and eye plots are from the model records of 766e770, on the first OTA and the 10.6 Mohm Rf, and were not drawn again.
 
 ![Step response](step_corners.png)
 ![Pass band](passband.png)
@@ -142,7 +142,7 @@ The step plots (the tt plot from the three tt samples) and the pass band plot in
 
 ## Planted faults
 
-Each is a patch under tests/faults/ that `signoff run` applies to a copy of the project. In the clean-clone run of 00dcae1 every one turned its row from pass to fail.
+Each is a patch under tests/faults/ that `signoff run` applies to a copy of the project. In the clean-clone run of 2319b7c every one turned its row or test from pass to fail.
 
 | Fault | Row that catches it |
 |---|---|
@@ -150,7 +150,7 @@ Each is a patch under tests/faults/ that `signoff run` applies to a copy of the 
 | Dummy drain joined to the output (core drawing, signoff/core.toml) | LVS |
 | Rf drawn from res_high_po | lf_corner, 15.3 to 24.0 kHz |
 | Reset count loaded with reset_cycles + 1 | sequencer_bench |
-| Settling term dropped from the model | model_agreement, 4.64 to 4.98 on all 12 samples |
+| Settling term dropped from the model | the model's test of a step that the reset leaves unsettled (tests/test_model.py). Held to model_agreement in the clean-clone run of 00dcae1, it read 4.64 to 4.98 on all 12 samples |
 
 ## Notes
 
@@ -158,3 +158,4 @@ Each is a patch under tests/faults/ that `signoff run` applies to a copy of the 
 - ngspice drops res_xhigh_po's temperature coefficients, and every deck sets them again on Rf's body sources.
 - The residual rows run on three fixed mismatch samples a corner. A 100-sample run at tt and ff_hot (`make montecarlo`) gave abs(mean) + 3 sigma of 0.34 mV on the first OTA and was not run again on this circuit.
 - The decks that start at their operating point (step, offset, function, testmode, hd3) run the sequencer with a 64-period power-up hold, which the first strobe's count outlasts; the power-up, dead-start and re-arm rows run the product's 256 periods.
+- In the benches the sequencer's clock is an event-driven 16 MHz ring in ngspice's digital domain, and the sequencer's outputs leave 12 ns after the clock edge, more than the transient's largest step, so that Icarus is never asked to go back in time. Before 2319b7c they left 1 ns after it, so the reset now closes and opens 11 ns later in every bench, which moved no row's figure at reset_cycles 63 by more than 1% (the clean-clone runs of 707c434 and 2319b7c).

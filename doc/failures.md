@@ -61,7 +61,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Three ngspice processes in one signoff slot.** The model bench started its two step decks beside the block runs, so a slot used three cores. The decks now run one after another.
 - **The clock sets the step count.** The transient decks spent 16 us in the power-up hold, where each 62.5 ns clock period still takes about 14 time points. The decks that start at their operating point run a build with a 64-period hold, and CW-on moved from 18 to 6 us. The extracted core after the repair has 214 devices, and a time point costs about 50% more than before, which took most of what the hold gave back. On 707c434 the step deck at tt still took 9779 time points over 21 us, three quarters of them for the clock: a pulse source puts four breakpoints in every period, and after each one ngspice cuts the step to a tenth of the interval and grows it back by doubling. The clock now runs in the digital domain (below).
 - **The model's planted fault runs on two slots.** signoff plants its faults side by side and gives each a share of the cores, two of eight for four faults. The others end within minutes, and the settling fault then runs the model bench's twelve samples two at a time, each with its block runs, its fit and two step decks one after another, for about 20 minutes. With the step decks beside the block runs, as before, the same phase took 7 minutes, but the spec phase then put three processes in a slot. The fault is now caught by the model's own test of a step that the reset leaves unsettled, in seconds.
-- **A smooth clock reached the sequencer late and reversed Icarus.** A squared sine with no breakpoints took the step deck at tt to 2557 time points, but the adc_bridge saw each edge at the first time point past vdd/2, up to one 10 ns step late (the first release came 5.5 ns late), and ngspice twice asked Icarus for an earlier time near the reset's closing at 6.14 us ("time reversal in Icarus Shim VPI"), which voids a run. A 0.2 pF load on the clock pin, to make the steps resolve the edges, took 31471 time points.
+- **A smooth clock reached the sequencer late and reversed Icarus.** These trials ran the step deck at tt on sample 1 of 707c434's netlist with the clock changed. A squared sine with no breakpoints took it to 2557 time points, but the adc_bridge saw each edge at the first time point past vdd/2, up to one 10 ns step late (the first release came 5.5 ns late), and ngspice twice asked Icarus for an earlier time near the reset's closing at 6.14 us ("time reversal in Icarus Shim VPI"), which voids a run. A 0.2 pF load on the clock pin, to make the steps resolve the edges, took 31471 time points.
 - **A ring of a NOR stalled at the operating point.** An event-driven ring clock of one d_nor with a stop input did not settle in the operating point's event iteration ("Too many iteration passes in event-driven circuits"). A d_nand whose enable is low at the operating point holds its output high there, and its enable rises at 11.5 ns.
 - **A 1 ns output delay cut back accepted steps.** With the clock off the analog time points, the step that carries a clock edge can end up to 10 ns past it. d_cosim then shortens that step back to an output that comes 1 ns after the edge, and when the shortened step failed to converge ngspice asked Icarus for a time before the one it had run to (twice at 6.1365 us in the step deck at tt). The sequencer's outputs now leave 12 ns after the clock edge, longer than any step, so they go out without cutting a step back.
 - **Noise plot named by number.** The noise deck selected its spectrum as `noise1`, and the operating-point check that runs first moved the numbering, so the run stopped. The deck now reads the current plot after the analysis.
