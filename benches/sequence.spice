@@ -3,9 +3,9 @@
 .option klu
 
 * CLOCK
-* The clock reaches nothing but the sequencer's RTL, so it is an event-driven 16 MHz ring in the
-* digital domain, rising 11.5 ns + k 62.5 ns as the converted pulse source did before. A voltage
-* source puts four breakpoints in every period, three quarters of the channel's time points.
+* The clock reaches nothing but the sequencer's RTL, so it is a 16 MHz ring in the digital domain.
+* A pulse source would put four breakpoints in every period and nearly four times the time points.
+* The ring holds high until its enable arrives at 11.5 ns and rises at 11.5 ns + k 62.5 ns.
 Vclk_run clk_run_source 0 pwl(0 0 10.499n 0 10.5n {vdd})
 Aclk_run [clk_run_source] [clk_run] seq_adc
 Aclk [clk_run clk_d] clk_d clk_ring
