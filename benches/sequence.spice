@@ -36,7 +36,10 @@ Vrc0 rc0 0 {vdd * (reset_cycles - 2 * floor(reset_cycles / 2))}
 * SEQUENCER
 * vector nodes go most significant bit first, so clk is in[10] and reset is out[1]. The deck
 * includes the model seq_cosim with the build that it runs (sequencer_hold.spice or
-* sequencer_short_hold.spice).
+* sequencer_short_hold.spice). Its outputs leave seq_delay after the clock edge, more than the
+* largest time step (10 ns), so that no output cuts back a step that Icarus has already run past,
+* which it cannot undo.
+.param seq_delay = 12n
 Aseq_in [rst_n cw_on test_pin rc6 rc5 rc4 rc3 rc2 rc1 rc0]
 + [rst_n_d cw_on_d test_d rc6_d rc5_d rc4_d rc3_d rc2_d rc1_d rc0_d] seq_adc
 Aseq [clk_d rst_n_d cw_on_d test_d rc6_d rc5_d rc4_d rc3_d rc2_d rc1_d rc0_d]

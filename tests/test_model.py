@@ -279,7 +279,8 @@ def test_bench_timing_matches_the_decks():
     assert re.search(r"tran 10n 21u", step)
     assert re.search(r"\.param step_delay = 0\n", step) and re.search(r"\.param step_edge = 100n\n", step)
     assert re.search(r"pwl\(0 0\.9 \{t_cw \+ step_delay\} 0\.9 \{t_cw \+ step_delay \+ step_edge\} 1\.05\)", step)
-    # the ring starts 1 ns (the converter's delay) after its enable and first rises a period later
+    # the enable reaches the ring 1 ns (the converter's delay) after its source steps, and the
+    # ring first rises one period after that
     sequence = (ROOT / "benches" / "sequence.spice").read_text()
     enable = re.search(r"Vclk_run clk_run_source 0 pwl\(0 0 [0-9.]+n 0 ([0-9.]+)n \{vdd\}\)", sequence)
     half = re.search(r"\.model clk_ring d_nand rise_delay=([0-9.]+)n fall_delay=([0-9.]+)n", sequence)
