@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 BUILD := build
 
 .PHONY: all packages gmid rtl seq-bench seq-flow model-records layout plot test signoff check step headroom crossed \
-  montecarlo arrival clean
+  montecarlo arrival dips clean
 
 all: packages gmid rtl layout
 
@@ -78,9 +78,10 @@ signoff: all
 check: all test signoff
 
 # HEADROOM
-# The OTA's vds - vdsat and the reset gate's resistance are device quantities, which only the
-# schematic has, so this bench runs with --schematic at every corner, outside CI.
-CORNERS := tt,ss_cold,ss_hot,ff_hot,sf_cold
+# The OTA's vds - vdsat, the reference diodes' VSD against their loads' and the reset gate's
+# resistance are device quantities, which only the schematic has, so this bench runs with
+# --schematic at every corner, outside CI.
+CORNERS := tt,ss_cold,ss_hot,ff_hot,sf_cold,fs_hot
 
 headroom: all
 	signoff sim signoff/rishold.toml headroom --schematic --corner $(CORNERS) --out $(BUILD)/headroom
@@ -137,6 +138,23 @@ arrival: all
 	$(ARRIVAL_SIM) --at step_edge=$(RAMP_EDGES) --out $(BUILD)/arrival/ramps 2>&1 | tee $(BUILD)/arrival/ramps.log
 	$(PYTHON) scripts/arrival.py $(BUILD)/arrival/table.md --corners $(CORNERS) --samples $(SAMPLES) \
 	  --sweep $(BUILD)/arrival/steps step_delay=$(STEP_DELAYS) --sweep $(BUILD)/arrival/ramps step_edge=$(RAMP_EDGES)
+
+# SUPPLY DIPS
+# outside CI; the released channel through a supply dip, over its level and length, at the corners
+# where the start-up device was seen swinging the outputs after a dropout (ss_cold, ff_hot) and at
+# the output common mode's worst crossing (fs_hot). The dip bench has no row, so signoff's exit
+# status is not taken: the script fails where a run has no figure
+DIP_LEVELS ?= 0,0.3,0.5,0.7,0.9,1.2
+DIP_LENGTHS ?= 1u,3u,10u,30u
+DIP_CORNERS ?= ss_cold,ff_hot,fs_hot
+
+dips: all
+	@mkdir -p $(BUILD)/dips
+	rm -f $(BUILD)/dips/table.md
+	signoff sim signoff/rishold.toml dip --corner $(DIP_CORNERS) --at dip_level=$(DIP_LEVELS) \
+	  --at dip_length=$(DIP_LENGTHS) -j $(JOBS) --out $(BUILD)/dips/runs 2>&1 | tee $(BUILD)/dips/runs.log
+	$(PYTHON) scripts/dips.py $(BUILD)/dips/table.md --runs $(BUILD)/dips/runs/spec/dip --corners $(DIP_CORNERS) \
+	  --levels $(DIP_LEVELS) --lengths $(DIP_LENGTHS)
 
 # MODEL RECORDS
 # outside CI; the model bench at tt and at ss_hot, whose residual at the short reset is the

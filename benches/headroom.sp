@@ -75,6 +75,22 @@ foreach device $ota_devices
   end
 end
 let kick_settled_v = v(xdut.xcore.kick)
+
+* REFERENCE DIODES AGAINST THEIR LOADS
+* XMP1 against the loads XM3P/N, and XMDA/B against the CMFB mirrors XM4P/N: each diode's VSD is
+* set by its drain resistor and should equal its loads', which is the second stage's VSG
+let vsd_xmp1_v = @m.xdut.xcore.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]
+let vsd_xm3p_v = @m.xdut.xcore.xota.xm3p.msky130_fd_pr__pfet_01v8_lvt[vds]
+let vsd_xmda_v = @m.xdut.xcore.xota.xmda.msky130_fd_pr__pfet_01v8_lvt[vds]
+let vsd_xmdb_v = @m.xdut.xcore.xota.xmdb.msky130_fd_pr__pfet_01v8_lvt[vds]
+let vsd_xm4p_v = @m.xdut.xcore.xota.xm4p.msky130_fd_pr__pfet_01v8_lvt[vds]
+let margin_xmp1_mv = 1e3 * (vsd_xmp1_v - @m.xdut.xcore.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_xm3p_mv = 1e3 * (vsd_xm3p_v - @m.xdut.xcore.xota.xm3p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_xmdb_mv = 1e3 * (vsd_xmdb_v - @m.xdut.xcore.xota.xmdb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_xm4p_mv = 1e3 * (vsd_xm4p_v - @m.xdut.xcore.xota.xm4p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let vocm_error_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(xdut.vcm))
+print vsd_xmp1_v vsd_xm3p_v vsd_xmda_v vsd_xmdb_v vsd_xm4p_v
+print margin_xmp1_mv margin_xm3p_mv margin_xmdb_mv margin_xm4p_mv vocm_error_mv
 let headroom_reset_mv = $headroom_reset
 let reset_gate_kohm = $reset_gate
 let kick_reset_v = $kick_reset

@@ -299,25 +299,50 @@ STABILITY_COLUMNS = ["frequency", "vi_re", "vi_im", "ii_re", "ii_im", "vn_re", "
                      "in_re", "in_im", "cm_re", "cm_im"]
 
 
+NEVER_ALLOWED = 5     # reset with the pads and cboost, which the sequencer never allows
+
+
+def state_values(folder, state):
+    table = read_table(folder / f"stability_{state}", STABILITY_COLUMNS)
+    value = {name: table[f"{name}_re"] + 1j * table[f"{name}_im"] for name in ("vi", "ii", "vn", "in", "cm")}
+    return table["frequency"], value
+
+
 def stability(folder):
     """States: 1 reset, 2 released, 3 reset with the test input, 4 released in test mode with
-    the pads and cboost, 5 reset with the pads and cboost, which the sequencer never allows."""
+    the pads and cboost, 5 reset with the pads and cboost, which the sequencer never allows.
+    State 5 shows the fault of R1 and is no negative-feedback loop at every corner, so where it
+    has no margin (or no operating point, which the deck then records in stability_5.skipped)
+    that is printed as a note and the allowed states' margins stand."""
     differential, common = {}, {}
-    for state in range(1, 6):
-        table = read_table(folder / f"stability_{state}", STABILITY_COLUMNS)
-        value = {name: table[f"{name}_re"] + 1j * table[f"{name}_im"] for name in ("vi", "ii", "vn", "in", "cm")}
+    for state in range(1, NEVER_ALLOWED):
+        frequency, value = state_values(folder, state)
         loop = tian_loop(value["vi"], value["ii"], value["vn"], value["in"])
-        differential[state] = unity_crossing(table["frequency"], loop, f"state {state}")
-        if state < 5:
-            common[state] = unity_crossing(table["frequency"], common_mode_loop(value["cm"]),
-                                           f"state {state} common mode", check_start=False)
+        differential[state] = unity_crossing(frequency, loop, f"state {state}")
+        common[state] = unity_crossing(frequency, common_mode_loop(value["cm"]),
+                                       f"state {state} common mode", check_start=False)
+    skipped = folder / f"stability_{NEVER_ALLOWED}.skipped"
+    never_allowed, reason = None, ""
+    if skipped.exists():
+        reason = skipped.read_text().strip() or "the deck skipped it"
+    else:
+        frequency, value = state_values(folder, NEVER_ALLOWED)
+        try:
+            never_allowed = unity_crossing(frequency, tian_loop(value["vi"], value["ii"], value["vn"], value["in"]),
+                                           f"state {NEVER_ALLOWED}")
+        except MeasureError as error:
+            reason = str(error)
     print(f"pm_reset_deg = {differential[1][1]:.5g}")
     print(f"pm_settled_deg = {differential[2][1]:.5g}")
     print(f"pm_test_deg = {min(differential[3][1], differential[4][1]):.5g}")
-    print(f"pm_test_reset_deg = {differential[5][1]:.5g}")
     print(f"pm_cm_deg = {min(margin for _, margin, _ in common.values()):.5g}")
-    for label, state in (("reset", 1), ("settled", 2), ("test", 4), ("test_reset", 5)):
+    for label, state in (("reset", 1), ("settled", 2), ("test", 4)):
         print(f"ugf_{label}_mhz = {differential[state][0] / 1e6:.5g}")
+    if never_allowed:
+        print(f"pm_test_reset_deg = {never_allowed[1]:.5g}")
+        print(f"ugf_test_reset_mhz = {never_allowed[0] / 1e6:.5g}")
+    else:
+        print(f"note: no margin of state {NEVER_ALLOWED} (reset with the pads, never allowed): {reason}")
     print(f"ugf_cm_settled_mhz = {common[2][0] / 1e6:.5g}")
     print(f"ugf_cm_test_mhz = {common[4][0] / 1e6:.5g}")
     print(f"gain_db = {differential[1][2]:.4g}")

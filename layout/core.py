@@ -66,8 +66,8 @@ MOS = {
 RESISTORS = {
     "reset": ("res_high_po_0p69", 0.69, 41.35),  # XR1, XR2
     "sense": ("res_high_po_0p35", 0.35, 37.5),  # an eighth of XRSP/N
-    "cm_shift": ("res_high_po_0p35", 0.35, 10),  # half of XRDA/B
-    "load_shift": ("res_high_po_0p35", 0.35, 2.6),  # half of XRP1
+    "cm_shift": ("res_high_po_0p35", 0.35, 7.5),  # XRDA1/2, XRDB1/2
+    "load_shift": ("res_high_po_0p35", 0.35, 1.77),  # XRP1A/B
 }
 ZERO_WIDTH, ZERO_LENGTH = 1.0, 5.4
 MILLER, BOOST_UNIT, SENSE_CAP = 29.85, 27.29, 14.0

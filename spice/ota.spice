@@ -17,7 +17,17 @@ XMN1 pmirror nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=5 m=8 mult=8 ad=3.48 a
 XMN1C pbias vcm pmirror vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1.5 m=4 mult=4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; gate on vcm, holds XMN1 at the tail's drain voltage
 XMP1 pshift pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=6 m=10 mult=10 ad=2.61 as=2.61 pd=18.58 ps=18.58  ; ten PMOS units
 
-XRP1 pshift pbias vss sky130_fd_pr__res_high_po w=0.35 l=5.2  ; 5.2 kohm, sets XMP1's VSD 0.2 V under its VSG, as the loads'
+* XRP1 gives XMP1 the loads' VSD, which is the second stage's VSG. At fs with 85 C the loads sit only
+* 57 mV above their vdsat, so a diode with another VSD sets them another current there, and the
+* output common mode moves (-35.8 mV at fs, 1.62 V, 85 C with the former 2 x 2.6 um, schematic op).
+* The matching drop is 0.21 to 0.23 V at the fast hot corners and 0.14 V at ss_cold, where the
+* loads have 0.6 V to spare, while res_high_po spans 0.91 to 1.17 of its typical value over res
+* low and high and temperature; so one length can only centre the error: 0.22 V at tt here and
+* 0.17 V in XRDA/B leave -5.1 to +5.5 mV at the crossings (schematic op, nominal). The kit's model
+* adds a head at each end of every instance (963 ohm at w 0.35, tt), so each is written as the two
+* segments that layout/core.py draws.
+XRP1A pshift pshift_mid vss sky130_fd_pr__res_high_po w=0.35 l=1.77  ; 2.72 kohm at tt with its heads, half of the 0.22 V at 40 uA
+XRP1B pshift_mid pbias vss sky130_fd_pr__res_high_po w=0.35 l=1.77  ; as XRP1A
 
 * FIRST-STAGE LOADS
 * no cascode, because the loads' 0.46 to 0.8 V of VSD leaves no room for one
@@ -78,8 +88,10 @@ XMET cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=5 m=4 mult=4 ad=3.48 as
 XMDA cmfbshift cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 m=5 mult=5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 10 uA, five CMFB units
 XMDB cmrefshift cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 m=5 mult=5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; keeps XMEB's drain at XMEA's
 
-XRDA cmfbshift cmfb vss sky130_fd_pr__res_high_po w=0.35 l=20  ; 20 kohm, sets XMDA's VSD 0.2 V under its VSG, as XM4P/N's
-XRDB cmrefshift cmref vss sky130_fd_pr__res_high_po w=0.35 l=20  ; as XRDA
+XRDA1 cmfbshift cmfb_mid vss sky130_fd_pr__res_high_po w=0.35 l=7.5  ; 8.4 kohm at tt with its heads, half of 0.17 V at 10 uA, drawn as XRP1
+XRDA2 cmfb_mid cmfb vss sky130_fd_pr__res_high_po w=0.35 l=7.5  ; as XRDA1
+XRDB1 cmrefshift cmref_mid vss sky130_fd_pr__res_high_po w=0.35 l=7.5  ; as XRDA1
+XRDB2 cmref_mid cmref vss sky130_fd_pr__res_high_po w=0.35 l=7.5  ; as XRDA1
 
 * START-UP
 * With the pair's gates and the outputs at 0 V the loop holds itself dead. XMKP copies a fifth

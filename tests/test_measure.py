@@ -349,6 +349,49 @@ def test_stability_entry_fails_on_a_missing_state(tmp_path):
         m.stability(tmp_path)
 
 
+def allowed_states(folder, freq):
+    for state in (1, 2, 3, 4):
+        write_state(folder / f"stability_{state}", freq, 1e-3, 1e-3)
+
+
+def test_never_allowed_state_without_margin_leaves_the_allowed_margins(tmp_path, capsys):
+    freq = np.logspace(1, 9, 321)
+    allowed_states(tmp_path, freq)
+    write_state(tmp_path / "stability_5", freq, -1e-3, 1e-3)   # positive feedback, as R1's fault can give
+    m.stability(tmp_path)
+    lines = capsys.readouterr().out.strip().splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert float(figures["pm_settled_deg"]) == pytest.approx(
+        m.unity_crossing(freq, true_loop(freq), "known")[1], abs=0.01)
+    assert "pm_test_reset_deg" not in figures
+    assert any(line.startswith("note: no margin of state 5") and "not negative feedback" in line for line in lines)
+
+
+def test_never_allowed_state_skipped_by_the_deck_is_noted(tmp_path, capsys):
+    freq = np.logspace(1, 9, 321)
+    allowed_states(tmp_path, freq)
+    (tmp_path / "stability_5.skipped").write_text("state 5 settles with the output common mode 0.3 V\n")
+    m.stability(tmp_path)
+    out = capsys.readouterr().out
+    assert "note: no margin of state 5 (reset with the pads, never allowed): state 5 settles" in out
+    assert "pm_reset_deg = " in out
+
+
+def test_never_allowed_state_missing_without_a_record_fails(tmp_path):
+    allowed_states(tmp_path, np.logspace(1, 9, 321))
+    with pytest.raises(m.MeasureError):
+        m.stability(tmp_path)
+
+
+def test_an_allowed_state_without_margin_still_fails(tmp_path):
+    freq = np.logspace(1, 9, 321)
+    allowed_states(tmp_path, freq)
+    write_state(tmp_path / "stability_4", freq, -1e-3, 1e-3)
+    write_state(tmp_path / "stability_5", freq, 1e-3, 1e-3)
+    with pytest.raises(m.MeasureError):
+        m.stability(tmp_path)
+
+
 def test_common_mode_start_may_turn_over():
     freq = np.logspace(1, 9, 321)
     loop = true_loop(freq)
