@@ -141,12 +141,13 @@ arrival: all
 
 # SUPPLY DIPS
 # outside CI; the released channel through a supply dip, over its level and length, at the corners
-# where the start-up device was seen swinging the outputs after a dropout (ss_cold, ff_hot) and at
-# the output common mode's worst crossing (fs_hot). The dip bench has no row, so signoff's exit
-# status is not taken: the script fails where a run has no figure
+# where the start-up device was seen swinging the outputs after a dropout (ss_cold, ff_hot), at the
+# output common mode's worst crossing (fs_hot) and where its integrator still swings (sf_cold). The
+# dip bench has no row, so signoff's exit status is not taken: the script fails where a run has no
+# figure
 DIP_LEVELS ?= 0,0.3,0.5,0.7,0.9,1.2
 DIP_LENGTHS ?= 1u,3u,10u,30u
-DIP_CORNERS ?= ss_cold,ff_hot,fs_hot
+DIP_CORNERS ?= ss_cold,ff_hot,fs_hot,sf_cold
 
 dips: all
 	@mkdir -p $(BUILD)/dips

@@ -51,6 +51,7 @@ MOS = {
     "cascode": ("nfet_01v8", 4.4, 0.5, 2),  # XM7P/N
     "kick_sink": ("nfet_01v8", 6.7, 5, 1),  # XMKN
     "starter": ("nfet_01v8", 1, 2, 1),  # XMSP/N
+    "kick_cap": ("nfet_01v8", 12, 10, 1),  # m unit of XCK
     "inverter_n": ("nfet_01v8", 0.5, 0.15, 1),  # XMIN
     "boost_n": ("nfet_01v8_lvt", 4, 0.15, 1),  # XMBNP/N
     "switch_n": ("nfet_01v8_lvt", 2, 0.35, 1),  # half of XN, all of XND
@@ -417,10 +418,11 @@ def rows_of_core():
                        gap, cm_dummy, cm("cmfb", "sense"), cm("cmref", "vcm"), cm_dummy], ring="p_low"),
         Row("pair_b", [pair_dummy, reference_cascode, pair("stage1n", "sumn"), pair("stage1p", "sump"), reference_cascode, pair_dummy,
                        gap, cm_dummy, cm("cmref", "vcm"), cm("cmfb", "sense"), cm_dummy], ring="p_high"),
-        # reset gates of both sides interleaved, their dummies at the ends
+        # reset gates of both sides interleaved, their dummies at the ends; the start-up integrator XCK last
         Row("switches_n", [dummy_n["p"], switch_n["p"], switch_n["n"], switch_n["n"], switch_n["p"], dummy_n["n"], gap,
                            unit_of("boost_n", "zerop", "boostp", "boost"), unit_of("boost_n", "boostn", "zeron", "boost"),
-                           unit_of("inverter_n", "vss", "boostb", "boost")], ring="p"),
+                           unit_of("inverter_n", "vss", "boostb", "boost"), gap,
+                           *[unit_of("kick_cap", "vss", "vss", "kick")] * 3], ring="p"),
         Row("resistors", ["resistors", [("zero", "stage1p", "zerop"), ("reset", 2, "rstp", "innerp"), ("sense", 8, "outp", "sense"),
                                         ("sense", 8, "outn", "sense"), ("reset", 2, "rstn", "innern"), ("zero", "stage1n", "zeron"),
                                         ("cm_shift", 2, "cmfbshift", "cmfb"), ("cm_shift", 2, "cmrefshift", "cmref"),

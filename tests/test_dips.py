@@ -26,12 +26,12 @@ RUNS = [
 ]
 
 
-def write_run(spec, corner, level, length, error, swing, kick, release="10.15", extra=""):
+def write_run(spec, corner, level, length, error, swing, kick, release="10.15", extra="", after="20u"):
     folder = spec / f"{corner}_dip_level_{level}_dip_length_{length}"
     folder.mkdir(parents=True)
     # the deck's own values first, then signoff's, as signoff writes run.sp
     (folder / "run.sp").write_text(
-        "deck\n.param t_dip = 12u\n.param dip_level = 0\n.param dip_length = 10u\n"
+        f"deck\n.param t_dip = 12u\n.param dip_level = 0\n.param dip_length = 10u\n.param t_after = {after}\n.param dip_edge = 0.5u\n"
         f".param vdd=1.62\n.param dip_level={level}\n.param dip_length={length}\n")
     (folder / "run.log").write_text(
         f"release2_us = {release}\ncm_error_dip_mv = {error}\nswing_dip_mv = {swing}\nkick_late_v = {kick}\n{extra}")
@@ -95,6 +95,8 @@ def test_table_names_each_verdict(tmp_path):
     assert "| 0 | recovered: -3.1 mV, swing 2 mV, kick 0.07 V | rst_n: -254 mV, swing 1.05e+03 mV, kick 1.4 V |" in text
     assert "- 10 us: not recovered at 0.9 V and at every lower level" in text
     assert "- 1 us: recovered at every level swept" in text
+    assert "the run ends 20 us after the supply is back" in text
+    assert "falls to the level in 0.5 us" in text
 
 
 def test_main_writes_the_table(tmp_path):
@@ -106,7 +108,7 @@ def test_main_writes_the_table(tmp_path):
 
 
 @pytest.mark.parametrize("change", ["missing_point", "extra_point", "garbled", "missing_figure", "late_release",
-                                    "unknown_corner", "no_runs", "twice"])
+                                    "unknown_corner", "no_runs", "twice", "other_end"])
 def test_a_missing_or_garbled_run_fails(tmp_path, change):
     runs = list(RUNS)
     if change == "missing_point":
@@ -127,6 +129,9 @@ def test_a_missing_or_garbled_run_fails(tmp_path, change):
         return
     elif change == "unknown_corner":
         write_run(spec, "tt", "0.0", "1e-06", 1.0, 1.0, 0.05)
+    elif change == "other_end":
+        (spec / "ff_hot_dip_level_0.0_dip_length_1e-06").rename(tmp_path / "moved")
+        write_run(spec, "ff_hot", "0.0", "1e-06", 1.0, 0.5, 0.31, after="30u")
     elif change == "twice":
         write_run(spec, "ss_cold", "0", "1u", 1.0, 1.0, 0.05)
     with pytest.raises(t.ReportError):
