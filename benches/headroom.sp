@@ -15,6 +15,13 @@ Vreset_a reset_a 0 {vdd}
 Vtest_a test_a 0 0
 Vtest_out_en_a test_out_en_a 0 0
 
+* START-UP TRIP
+* Equal currents into both first-stage outputs stand for a current error between the loads and the
+* tail, which the CMFB can only absorb by moving the output common mode. They are swept in the
+* control section until kick reaches the kick_off row's 0.3 V.
+Itrip_p vdd xdut.xcore.stage1p dc 0
+Itrip_n vdd xdut.xcore.stage1n dc 0
+
 * MIXER OUTPUT
 Vinp inp_source 0 0.9
 Vinn inn_source 0 0.9
@@ -95,5 +102,37 @@ let headroom_reset_mv = $headroom_reset
 let reset_gate_kohm = $reset_gate
 let kick_reset_v = $kick_reset
 print headroom_reset_mv headroom_settled_mv reset_gate_kohm kick_reset_v kick_settled_v
+
+* START-UP TRIP
+* The injected current in 0.05 uA steps up to 4 uA a side (a fifth of a load's 20 uA); the output
+* common mode from vcm and the current where kick first reaches 0.3 V give the trip's margin against
+* the common-mode error that mismatch leaves.
+set trip = -1
+set trip_cm = 0
+set n = 0
+repeat 81
+  if $trip lt 0
+    let injected = $n * 0.05e-6
+    set injected_a = $&injected
+    alter itrip_p dc = $injected_a
+    alter itrip_n dc = $injected_a
+    op
+    if v(xdut.xcore.kick) ge 0.3
+      let trip_now = $n * 0.05
+      let cm_now = 1e3 * ((v(outp) + v(outn)) / 2 - v(xdut.vcm))
+      set trip = $&trip_now
+      set trip_cm = $&cm_now
+    end
+    let next = $n + 1
+    set n = $&next
+  end
+end
+if $trip lt 0
+  echo "error: kick stayed under 0.3 V with 4 uA into each first-stage output"
+  quit 1
+end
+let trip_ua = $trip
+let trip_cm_error_mv = $trip_cm
+print trip_ua trip_cm_error_mv
 .endc
 .end
