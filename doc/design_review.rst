@@ -410,9 +410,13 @@ Review of the common-mode repair
 --------------------------------
 
 The repair was run again on a clean clone of 707c434 and its netlists and decks were read (R29
-to R34). R30 to R34 belong to the common-mode work at the corner crossings and are not answered
-here. The figures of R29 are from ``.ci/run`` on clean clones of 707c434 and 2319b7c with an
-empty HOME, run one after the other on one 8-core machine in one session.
+to R34). The figures of R29 are from ``.ci/run`` on clean clones of 707c434 and 2319b7c with an
+empty HOME, run one after the other on one 8-core machine in one session. R30 to R34 were answered
+on commits c8add1e (the reference diodes' resistors, the fs_hot corner, the stability deck and the
+dip bench), 168e4cc (the start-up integrator) and 743411b (the headroom bench's new figures). Their
+row figures are from ``.ci/run`` on a clean clone of 743411b with an empty HOME
+(``signoff run signoff/rishold.toml``, spec/table.md and spec/values.csv), and the sweeps name
+their own runs. "Schematic op" means a scratch operating-point deck on the schematic, not kept.
 
 .. list-table::
    :header-rows: 1
@@ -448,3 +452,102 @@ empty HOME, run one after the other on one 8-core machine in one session.
        reset_cycles=7 --at step_delay=-11n``) against 3.36 to 3.68 mV on 2319b7c and 3.95 to
        4.28 mV on 707c434 as it was.
      - Closed
+   * - R30
+     - The reference diodes' drain resistors were written as 5.2 kohm (XRP1, w 0.35, l 5.2) and
+       20 kohm, but the kit's res_high_po model adds a head at each end of every instance and
+       layout/core.py drew each as two segments: XRP1 read 7.10 kohm at tt, 0.28 V at 40 uA
+       where 0.2 V was meant. netgen merges series resistors, so LVS passed either way, and
+       make headroom read the schematic.
+     - Moderate
+     - Each resistor is written as the two segments that are drawn, with their heads: XRP1A/B
+       two 1.77 um segments (5.45 kohm at tt, 0.22 V at 40 uA), XRDA1/2 and XRDB1/2 two 7.5 um
+       segments (16.9 kohm, 0.17 V at 10 uA). The matching drop is 0.21 to 0.23 V at the fast
+       hot corners and 0.14 V at ss_cold, while res_high_po spans 0.91 to 1.17 of its typical
+       value over res low and high and temperature, so the lengths centre the nominal error
+       (schematic op: -5.1 mV at fs, 1.62 V, 85 C and +5.5 mV at fs, 1.98 V, 85 C, within 1.6
+       mV at the five locked corners). The headroom bench prints each diode's VSD beside its
+       loads' and their margins over vdsat.
+     - ``make headroom`` on 743411b (schematic, six corners): XMP1's VSD against the loads'
+       0.380 against 0.412 V at fs_hot (XMP1 26.4 mV above its vdsat, the OTA's least margin
+       there; the loads 58.7 mV), 0.593 against 0.631 V at tt and 0.477 against 0.462 V at
+       ff_hot; XMDB 0.417 against XM4P's 0.412 V at fs_hot. With the drawn 2 x 2.6 um the same
+       op put XMP1 49 mV into triode at fs_hot and the output common mode 35.8 mV low.
+       ``signoff run signoff/core.toml`` passes with the redrawn resistors (DRC, LVS).
+     - Closed
+   * - R34
+     - ``make crossed`` on 707c434 missed four rows at fs, 1.62 V, 85 C with res and cap high
+       (startup 35.7 mV, startup_samples 40.3 mV, dead_start 36.6 mV, kick_off 0.42 V) and two
+       at ff, 1.98 V, 85 C with res and cap high (19.2 and 23.7 mV). The run repeated at the
+       start of this work on 4acff4f gave the same figures.
+     - Serious
+     - The cause was R30: XMP1 sat in triode there, so the loads carried more current than
+       their reference and the CMFB diode XMDB followed it into triode, which raised XMKP's
+       copy towards the trip. With the resized resistors the balance holds at every crossing
+       with kick at its idle level. fs, 1.62 V, 85 C with res and cap high is now the project
+       corner fs_hot in signoff/rishold.toml, where startup, startup_samples, dead_start and
+       kick_off run, and with them every row that names no corners.
+     - ``make crossed`` on 168e4cc, all seven benches at the fifteen crossings (step and powerup on
+       two samples): every row met. startup_samples at most 9.51 mV (fs, 1.62 V, 85 C, sample
+       2), startup 5.56 mV (fs, 1.98 V, 85 C), dead_start 7.56 mV (fs, 1.62 V, 85 C), kick_off
+       0.100 V. At fs_hot in CI: CIFIG_FS_HOT.
+     - Closed
+   * - R31
+     - cm_offset ran at tt and ss_cold only, while 30-sample runs gave 10.3 mV at ff_hot against
+       9.7 mV at ss_cold.
+     - Moderate
+     - ff_hot joins the row.
+     - cm_offset (signed error, 30 samples, abs(mean) + 3 sigma within 20 mV): CIFIG_CM_OFFSET.
+       ``make montecarlo`` on 168e4cc (100 samples, seed 2): MCFIG_CM_OFFSET.
+     - Closed
+   * - R32
+     - The 100-sample runs and the crossings of step, function, powerup, deadstart and testmode
+       predated the repair; the start-up trip margin was shown on the old sizes; at fs, 1.98 V,
+       85 C the stability deck found no released operating point; at ff_hot with iref 8 uA the
+       never-allowed state 5 (reset with the pads) made the stability deck print nothing.
+     - Moderate
+     - ``make crossed`` and ``make montecarlo`` ran again on 168e4cc. The stability deck records
+       a state 5 that has no operating point near vcm in stability_5.skipped and goes on, and
+       benches/measure.py prints a note where state 5 has no margin, so that states 1 to 4
+       stand; the deck's reference current is the parameter i_ref. The headroom bench injects
+       equal currents into both first-stage outputs, standing for a current error between the
+       loads and the tail, and prints the current and the output common mode at which kick
+       reaches the kick_off row's 0.3 V.
+     - Crossings: see R34; every figure is in the README. At fs, 1.98 V, 85 C the released point
+       is now found on the first Newton solve (on 4acff4f that solve left the branch and the
+       fallbacks failed, timestep too small), and pm_reset 61.9, pm_settled 81.5, pm_cm 61.3,
+       pm_test 54.3 degrees. ``signoff sim ... stability --corner ff_hot --at i_ref=8u`` on
+       c8add1e: pm_reset 57.7, pm_settled 79.6, pm_test 51.5, pm_cm 59.9 degrees, and the note
+       that state 5 is not negative feedback at its crossing. Mismatch: MCFIG_ALL. Start-up trip
+       (``make headroom`` on 743411b): kick reaches 0.3 V with 0.95 to 1.4 uA into each
+       first-stage output, 5 to 7% of a load's 20 uA, where the output common mode sits 40.6 to
+       51.3 mV under vcm (43.8 mV at fs_hot, whose nominal error is -5.1 mV), against MCFIG_TRIP.
+     - Closed
+   * - R33, R24
+     - The datasheet asked for rst_n after a dropout with no level. While released, a dip to 0 V
+       for 10 us at ss_cold and at ff_hot left the outputs' common mode swinging by about 1 to
+       1.6 V until rst_n was pulsed.
+     - Moderate
+     - ``make dips`` runs the dip bench (benches/dip.sp: released after the CW-on reset, the
+       supply and the reference's supply fall in 0.5 us, stay, and come back in 0.5 us, the
+       reference current with 0.2 V of compliance; 20 us after the return the output common
+       mode is judged against the startup row's 20 mV and kick against kick_off's 0.3 V) over
+       six levels and four lengths at ss_cold, ff_hot, fs_hot and sf_cold, and
+       scripts/dips.py writes the table. The datasheet asks for rst_n after any dip below
+       0.9 V. For the oscillation, kick now has 3 pF of NMOS gate (XCK): with 1 to 20 pF of
+       MIM, and with XMSP/N at L 4 and 8 with and without 3 pF, tried on the schematic (a 10 us
+       dropout to 0 V at six corners), 2 to 5 pF held the outputs 50 to 70 mV under vcm instead
+       of swinging them at five corners but not at sf_cold, 1 pF swung at ff_hot, 20 pF left
+       the outputs at 0 V at ss_hot within the run, L 4 without the capacitor still swung (by 51
+       to 724 mV), and L 8 with 3 pF held sf_cold but left the outputs dead at ss_cold and
+       ff_hot. A supply-good detector that re-arms the power-up hold remains the later option.
+     - ``make dips`` on 168e4cc: every dip that stayed at 0.9 V or above (1 to 30 us) recovered
+       within 20 us at all four corners, and 0.7 V for up to 3 us; none to 0.5 V or below at
+       fs_hot, none to 0.7 V for 10 us or more at fs_hot, and none to 0 V for 3 us or more at
+       any of the four. Of the 72 points at ss_cold, ff_hot and fs_hot, 24 swung by more than
+       0.1 V before the integrator (the same sweep on c8add1e) and 6 after it; at sf_cold 2 of
+       24 swing. rearm row: CIFIG_REARM. In the rearm deck's early release, before the pulse, the
+       output common mode stayed between 0.40 and 0.93 V at the six corners on three samples
+       (schematic, with the integrator), against 0.005 to 1.07 V at ss_cold and 0.09 to 1.80 V
+       at ff_hot without it.
+     - Open for the swing at the points listed (signoff/pending); closed for the level
+

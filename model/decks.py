@@ -1,6 +1,7 @@
 """Plain ngspice decks of the project, run on the netlist that signoff hands a command bench."""
 
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -9,6 +10,7 @@ BENCHES = ROOT / "benches"
 
 CELL_INCLUDE = re.compile(r"^\.include\s+\.\./spice/(\S+)\.spice\s*$", re.IGNORECASE)
 OTHER_INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+ROOTED = re.compile(r"\$ROOT/([^\"'\s\]]+)")
 
 
 class SimulationError(RuntimeError):
@@ -24,18 +26,33 @@ def channel_top(folder):
     return path
 
 
-def inlined(path):
-    """An included bench file's lines, with $ROOT replaced, since ngspice expands no variables."""
+def rooted(line, folder):
+    """A line with each $ROOT/path made a copy of that file in the deck's folder, named in lower
+    case. ngspice expands no variables and lowers the case of a deck's text outside its .include
+    lines, so an absolute path through a folder with capitals would name no file; signoff's own
+    decks copy their files in the same way."""
+    def copy(match):
+        source = ROOT / match.group(1)
+        if not source.is_file():
+            raise SimulationError(f"{source}: missing")
+        target = Path(folder) / source.name.lower()
+        shutil.copyfile(source, target)
+        return f"./{target.name}"
+    return ROOTED.sub(copy, line)
+
+
+def inlined(path, folder):
+    """An included bench file's lines, with its $ROOT files copied beside the deck."""
     path = Path(path)
     if not path.exists():
         raise SimulationError(f"{path}: missing")
-    return [f"* {path.name}"] + [line.replace("$ROOT", str(ROOT)) for line in path.read_text().splitlines()]
+    return [f"* {path.name}"] + [rooted(line, folder) for line in path.read_text().splitlines()]
 
 
 def compose(deck, folder, header, netlist, params=None):
     """The deck with the corner's header and netlist in place of its cell includes.
 
-    Relative includes are taken from benches/, $ROOT becomes the project's root, and each
+    Relative includes are taken from benches/, a file under $ROOT is copied beside the deck, and each
     entry of params replaces the deck's own .param line of that name.
     """
     folder = Path(folder)
@@ -51,13 +68,13 @@ def compose(deck, folder, header, netlist, params=None):
                 out.append(f".include {channel_top(folder)}")
             continue
         if other:
-            out.extend(inlined(BENCHES / other.group(1)))
+            out.extend(inlined(BENCHES / other.group(1), folder))
             continue
         name = re.match(r"^\.param\s+(\w+)\s*=", line, re.IGNORECASE)
         if name and name.group(1) in params:
             out.append(f".param {name.group(1)} = {params.pop(name.group(1))}")
             continue
-        out.append(line.replace("$ROOT", str(ROOT)))
+        out.append(rooted(line, folder))
     if params:
         raise SimulationError(f"{deck}: no .param line for {', '.join(params)}")
     path = folder / "run.sp"

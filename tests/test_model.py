@@ -294,6 +294,26 @@ def test_bench_timing_matches_the_decks():
     assert bench.LOOP_STEP == 5e-6
 
 
+def test_compose_copies_root_files_beside_the_deck_for_a_root_with_capitals(tmp_path, monkeypatch):
+    root = tmp_path / "Project"
+    (root / "benches").mkdir(parents=True)
+    (root / "build" / "rtl").mkdir(parents=True)
+    (root / "build" / "rtl" / "Seq.vvp").write_text("vvp image")
+    (root / "benches" / "cosim.spice").write_text('.model m d_cosim sim_args=["$ROOT/build/rtl/Seq.vvp"]\n')
+    (root / "benches" / "deck.sp").write_text("title\n.include cosim.spice\nA1 [a] [b] m\n.end\n")
+    monkeypatch.setattr(decks, "ROOT", root)
+    monkeypatch.setattr(decks, "BENCHES", root / "benches")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    text = decks.compose("deck.sp", folder, "/h.spice", "/n.spice").read_text()
+    assert 'sim_args=["./seq.vvp"]' in text
+    assert "$ROOT" not in text and str(root) not in text
+    assert (folder / "seq.vvp").read_text() == "vvp image"
+    (root / "build" / "rtl" / "Seq.vvp").unlink()
+    with pytest.raises(decks.SimulationError):
+        decks.compose("deck.sp", folder, "/h.spice", "/n.spice")
+
+
 def test_compose_puts_the_netlist_in_place_of_the_cells(tmp_path):
     path = decks.compose("model_hp.sp", tmp_path, "/h.spice", "/n.spice")
     text = path.read_text().splitlines()

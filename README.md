@@ -57,32 +57,63 @@ Every transistor figure in the table is extracted in this sense: the channel wit
 
 ### Jammer arrival
 
-`make arrival JOBS=8` on commit 479933f ran the step bench at tt and ss_hot on three samples with the step's start swept from 1.2 us before CW-on to 3.8 us after it (100 ns edges) and with ramps of 1, 3 and 5 us from CW-on. The reset opened 4.14 us after CW-on. Every sample met 1 mV for a step complete 1.14 us or more before the reset opened, and 0.64 us at tt. The misses: at ss_hot a step complete 1.04 us before the opening left 1.03 mV on sample 1 (the others 0.79 and 0.66 mV), 0.64 us before it 7.1 to 7.5 mV, and 0.24 us before it 142 mV; at tt 0.44 us before it 14 mV. A 5 us ramp from CW-on left 54 to 59 mV at both corners. Its table is build/arrival/table.md. Since commit 2319b7c the benches' sequencer drives its outputs 12 ns after the clock edge in place of 1 ns, so both reset edges come 11 ns later and the reset opens 4.149 us after CW-on. The sweep was not run again.
+`make arrival JOBS=8` on commit 168e4cc ran the step bench at tt and ss_hot on three samples with the step's start swept from 1.2 us before CW-on to 3.8 us after it (100 ns edges) and with ramps of 1, 3 and 5 us from CW-on. The reset opened 4.149 us after CW-on. Every sample met 1 mV for a step complete 1.15 us or more before the reset opened (0.65 us at tt). The misses: at ss_hot a step complete 1.05 us before the opening left 1.05 and 1.02 mV on samples 1 and 2 (0.78 mV on sample 3), 0.65 us before it 5.8 to 6.1 mV, and 0.25 us before it 138 mV; at tt 0.45 us before it 12.0 to 12.5 mV. A 5 us ramp from CW-on left 53.7 to 58.5 mV at both corners. Its table is build/arrival/table.md.
 
 ### Corner crossings
 
-`make crossed BENCHES=ac,stability JOBS=8` ran the ac and stability decks once at fifteen crossings of the specification's ranges, with the core extracted, on the tree of commit 8590190: sf and fs at 1.62 and 1.98 V and at -40 and 85 C (res and cap high at 1.62 V, low at 1.98 V), ff at 1.62 V and 85 C, ss at 1.98 V at both temperatures, ss at 1.62 V with res and cap low, and ff at 1.98 V with res and cap high. Its table is build/crossed/table.md.
+`make crossed JOBS=8` on commit 168e4cc ran step, function, powerup, deadstart, testmode, ac and stability once at fifteen crossings of the specification's ranges, with the core extracted: sf and fs at 1.62 and 1.98 V and at -40 and 85 C (res and cap high at 1.62 V, low at 1.98 V), ff at 1.62 V and 85 C, ss at 1.98 V at both temperatures, ss at 1.62 V with res and cap low, and ff at 1.98 V with res and cap high. step and powerup ran on two mismatch samples (signoff's samples 1 and 2), the others without mismatch. Every one of the 225 row figures was met. Its table is build/crossed/table.md.
 
 | Row | Limit | Worst over the crossings | Where |
 |---|---|---|---|
+| residual, residual_sf_cold | at most 1 mV | 0.221 mV | sf, 1.62 V, -40 C, sample 2 |
+| function (FM0 half-bits wrong) | 0 | 0 | every crossing |
 | lf_corner | at most 5 kHz | 4.05 kHz | sf, 1.98 V, 85 C |
-| hf_corner | at least 1.5 MHz | 1.92 MHz | fs, 1.62 V, 85 C |
-| pm_reset, pm_settled | at least 50 deg | 63.7, 82.5 deg | sf 1.98 V 85 C, fs 1.98 V -40 C |
+| hf_corner | at least 1.5 MHz | 1.93 MHz | fs, 1.62 V, 85 C |
+| pm_reset, pm_settled | at least 50 deg | 61.9, 81.5 deg | fs, 1.98 V, 85 C |
 | pm_cm | at least 50 deg | 58.8 deg | fs, 1.98 V, -40 C |
-| pm_test | at least 45 deg | 54.8 deg | ff, 1.62 V, 85 C |
+| pm_test | at least 45 deg | 54.3 deg | fs, 1.98 V, 85 C |
+| startup | at most 20 mV | 5.56 mV | fs, 1.98 V, 85 C |
+| startup_samples | at most 20 mV | 9.51 mV | fs, 1.62 V, 85 C, sample 2 |
+| kick_off | at most 0.3 V | 0.100 V | fs, 1.62 V, 85 C, sample 2 |
+| dead_start | at most 20 mV | 7.56 mV | fs, 1.62 V, 85 C |
+| test_dc_error, test_dc_error_09v | at most 0.5 mV | 0.065, 0.245 mV | ss 1.62 V -40 C res low, sf 1.62 V -40 C |
 
-At fs, 1.98 V, 85 C the stability deck found no operating point on the right branch in the released state (gmin stepping, a transient operating point and source stepping each failed or left the outputs off vcm), so its four margins there were not measured. This is a miss of the target, listed here; the ac deck's released point at the same crossing was found. The step, function, powerup, deadstart and testmode crossings were last run on commits dcdf1fc and b2c6a52, before the common-mode repair, and were not run again on this circuit.
+On 707c434 the same crossings missed startup (35.7 mV), startup_samples (40.3 mV), dead_start (36.6 mV) and kick_off (0.42 V) at fs, 1.62 V, 85 C with res and cap high, and startup_samples (23.7 mV) at ff, 1.98 V, 85 C with res and cap high: the load reference's drain resistor, as drawn, left XMP1 in triode there (design review, R30 and R34). That crossing is now the project corner fs_hot of signoff/rishold.toml. At fs, 1.98 V, 85 C the stability deck now finds its released operating point; on 4acff4f it did not.
 
 ### Mismatch
 
-The 100-sample runs of `make montecarlo` (offset and step at tt, seed 2) were last made on commit dcdf1fc, before the common-mode repair and the longer Rf, and were not run again on this circuit. The common-mode error on mismatch is held by the cm_offset row on 30 samples at tt and ss_cold.
+`make montecarlo CORES=8` on commit 168e4cc ran offset and step on 100 mismatch samples (seed 2) at each corner of their rows. Every sample met every row. Its table is build/montecarlo/summary.md.
+
+| Row | Corner | Mean | Sigma | abs(mean) + 3 sigma | Worst sample |
+|---|---|---|---|---|---|
+| residual | tt, ss_cold, ss_hot, ff_hot | 0.097 to 0.098 mV | 0.069 to 0.070 mV | 0.305 to 0.307 mV | 0.309 mV (ff_hot) |
+| residual_sf_cold | sf_cold | 0.098 mV | 0.069 mV | 0.304 mV | 0.297 mV |
+| offset | tt | -0.016 mV | 1.20 mV | 3.61 mV | 3.03 mV |
+| cm_offset | tt | -0.21 mV | 3.19 mV | 9.79 mV | 9.24 mV |
+| cm_offset | ss_cold | -0.64 mV | 3.62 mV | 11.5 mV | 10.0 mV |
+| cm_offset | ff_hot | 1.84 mV | 3.02 mV | 10.9 mV | 11.2 mV |
+
+The step runs of the same sweep printed kick_settled_v at most 0.094 V (ss_hot), and the headroom bench puts kick's 0.3 V at an output common mode 40.6 to 51.3 mV under vcm (below).
+
+### Supply dips
+
+`make dips JOBS=8` on commit 168e4cc dipped the supply and the reference's supply while the channel was released (after the CW-on reset), with 0.5 us edges, to 0, 0.3, 0.5, 0.7, 0.9 and 1.2 V for 1, 3, 10 and 30 us, at ss_cold, ff_hot, fs_hot and sf_cold, with rst_n held high. A point recovered when, 20 us after the supply was back, the output common mode lay within 20 mV of vcm with kick at most 0.3 V. Its table is build/dips/table.md.
+
+| Corner | Not recovered by itself (every point at or below the level, for that length or longer) |
+|---|---|
+| ss_cold | 0 V for 1 us; 0.3 V for 10 us |
+| ff_hot | 0 V for 1 us; 0.5 V for 3 us |
+| fs_hot | 0.5 V for 1 us; 0.7 V for 10 us |
+| sf_cold | 0 V for 3 us (0 V for 1 us recovered) |
+
+Every dip that stayed at 0.9 V or above recovered at the four corners, and so did 0.7 V for up to 3 us. Where a dip was not recovered from, the 3 pF integrator on kick held the outputs 21 to 66 mV under vcm at most points, but at 8 of the 96 points kick and the CMFB still swung them by more than 0.1 V (rail to rail at most): 0 V for 3 us at ss_cold and ff_hot, 0.3 V for 30 us at ss_cold, 0.3 V for 3 and 10 us and 0.5 V for 30 us at ff_hot, and 0 V for 10 and 30 us at sf_cold. The same sweep on c8add1e, before the integrator, swung at 24 of the 72 points at ss_cold, ff_hot and fs_hot. A scratch run of that netlist at ss_cold (0 V for 10 us, schematic, not kept) was still 36 mV low, no longer swinging, 1.5 ms after the supply came back, as Rf brought the summing nodes back.
 
 Known limitations:
 
 - The output common mode is vdd/2 (0.81 to 0.99 V), not the 0.9 V that the specification names. It is a ratio of the supply, which keeps the tail sinks in saturation at 1.62 V (the tail node sits 0.19 V above ground at ss_cold), and a 0.9 V level made from the bench current and a poly resistor would spread about 14% (design review, R15). The test-mode error is therefore also held with each output driven to 0.9 V.
-- rst_n must stay low until the supply is in range and be asserted again after a dropout. After a power-up hold that ends with the supply still low, the start-up device and the CMFB swing the outputs rail to rail at about 2 MHz until rst_n is pulsed (design review, R19 and R24). The rearm row shows the recovery.
-- The residual holds for a jammer whose step is complete at least 1.14 us before the reset opens (`make arrival`, below). A jammer still ramping when the reset opens is stored only in part.
-- Device quantities are not available in the extracted core, so the OTA's headroom comes from `make headroom`, the headroom bench on the schematic without mismatch. On commit 479933f its smallest vds minus vdsat was 88.1 mV at ss_cold and 115.7 mV at ff_hot, in reset and settled alike, and the reset gate read 0.65 (ff_hot) to 2.36 kohm (ss_cold). Headroom at the ss corners stays thin.
+- rst_n must stay low until the supply is in range and be asserted again after any dip of the supply below 0.9 V (`make dips`, above). After a power-up hold that ends with the supply still low, or after such a dip, the summing nodes are left low and the pair starved; the start-up device then holds the outputs under vcm, or at some dips swings them rail to rail with the CMFB, until rst_n is pulsed (design review, R19, R24 and R33). The rearm row shows the recovery.
+- The residual holds for a jammer whose step is complete at least 1.15 us before the reset opens (`make arrival`, above). A jammer still ramping when the reset opens is stored only in part.
+- Device quantities are not available in the extracted core, so the OTA's headroom comes from `make headroom`, the headroom bench on the schematic without mismatch. On commit 743411b its smallest vds minus vdsat was 26.4 mV at fs_hot (the load reference XMP1, whose VSD of 0.380 V sits 32 mV under its loads'; the loads themselves 58.7 mV), 88.2 mV at ss_cold and 121 mV at ff_hot, in reset and settled alike, and the reset gate read 0.65 (ff_hot) to 2.37 kohm (ss_cold). kick reached 0.3 V with 0.95 to 1.4 uA into each first-stage output, where the output common mode sat 40.6 to 51.3 mV under vcm. Headroom at fs_hot and at the ss corners stays thin.
 - Every open item is listed in signoff/pending, which CI prints.
 
 Design failures met on the way are in doc/failures.md and the review findings with their coverage are in doc/design_review.rst.
@@ -107,16 +138,16 @@ make check
 
 `make layout` draws the core (the OTA and both reset switches) with layout/core.py into build/gds/core.gds, placing devices that the kit's Magic procedures draw; `signoff run signoff/core.toml` checks its DRC, LVS and extraction and its gain-bandwidth row at the five corners, and `make plot` redraws doc/core_layout.png with KLayout.
 
-Four targets run outside CI. `make crossed` runs the benches that can fail at corner crossings (step, function, powerup, deadstart, testmode, ac, stability) once at each of fifteen crossings inside the specification's ranges, through one configuration per crossing that scripts/crossed.py writes into build/crossed/, and writes build/crossed/table.md with signoff's judgement of each row; CROSSINGS and BENCHES (names with commas between them) narrow it, JOBS (default 6) sets the runs at once and MINUTES each bench's time-out. `make montecarlo` runs offset and step on 100 mismatch samples at seed 2 (SAMPLES, SEED, CORNER and CORES change that) and writes build/montecarlo/summary.md, with the sample count, mean, sigma, abs(mean) + 3 sigma and worst sample of each row and corner. `make arrival` sweeps the jammer's arrival against the reset on the step bench at tt and ss_hot on three samples (STEP_DELAYS, RAMP_EDGES, CORNERS, SAMPLES and JOBS change that) and writes build/arrival/table.md, with every point met or missed and the latest completion before the reset opens at which every sample meets 1 mV. `make model-records` runs the model bench at tt and ss_hot and, from the parameters that it fits, sweeps the residual over reset_cycles 3 to 127 and over steps of either sign up to 300 mV and draws the FM0 eye; the datasheet records its results. `make seq-bench` and `make seq-flow` run the sequencer's bench and flow outside signoff.
+Five targets run outside CI. `make crossed` runs the benches that can fail at corner crossings (step, function, powerup, deadstart, testmode, ac, stability) once at each of fifteen crossings inside the specification's ranges, through one configuration per crossing that scripts/crossed.py writes into build/crossed/, and writes build/crossed/table.md with signoff's judgement of each row; CROSSINGS and BENCHES (names with commas between them) narrow it, JOBS (default 6) sets the runs at once and MINUTES each bench's time-out. `make montecarlo` runs offset and step on 100 mismatch samples at seed 2 (SAMPLES, SEED, CORNER and CORES change that) and writes build/montecarlo/summary.md, with the sample count, mean, sigma, abs(mean) + 3 sigma and worst sample of each row and corner. `make arrival` sweeps the jammer's arrival against the reset on the step bench at tt and ss_hot on three samples (STEP_DELAYS, RAMP_EDGES, CORNERS, SAMPLES and JOBS change that) and writes build/arrival/table.md, with every point met or missed and the latest completion before the reset opens at which every sample meets 1 mV. `make dips` runs the dip bench at ss_cold, ff_hot, fs_hot and sf_cold with the supply dipped while the channel is released, to 0, 0.3, 0.5, 0.7, 0.9 and 1.2 V for 1, 3, 10 and 30 us (DIP_CORNERS, DIP_LEVELS, DIP_LENGTHS and JOBS change that), and writes build/dips/table.md with whether each point recovered by itself and the deepest level of each length that did not. `make model-records` runs the model bench at tt and ss_hot and, from the parameters that it fits, sweeps the residual over reset_cycles 3 to 127 and over steps of either sign up to 300 mV and draws the FM0 eye; the datasheet records its results. `make seq-bench` and `make seq-flow` run the sequencer's bench and flow outside signoff.
 
-Other targets: `make gmid` writes the gm/ID tables to build/gmid (one CSV a device, with flicker.csv for the flicker corners), and `python3 gmid/lookup.py DEVICE L GM_ID` reads a point from them. `make headroom` runs the headroom bench on the schematic at the five corners. While designing, `signoff sim signoff/rishold.toml BENCH --corner tt` runs one bench at one corner.
+Other targets: `make gmid` writes the gm/ID tables to build/gmid (one CSV a device, with flicker.csv for the flicker corners), and `python3 gmid/lookup.py DEVICE L GM_ID` reads a point from them. `make headroom` runs the headroom bench on the schematic at the six corners. While designing, `signoff sim signoff/rishold.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
 | bias | spice/bias.spice | NMOS reference diode with its cascode on vcm (two of the OTA's NMOS units), the cascode gates, and vcm = vdd/2 from two 300 kohm res_high_po |
-| ota | spice/ota.spice | Two-stage fully differential OTA: nfet_01v8_lvt pair at 40 uA, pfet_01v8_lvt second stage at 50 uA a side, 1.8 pF Miller capacitors with 2.1 kohm nulling resistors, CMFB steering 4 of 20 uA of each load, the loads' 40 uA reference, cboost (eight 1.49 pF units a side), start-up device. Every mirror device that sets the first stage's balance is built from a large unit: NMOS 12/5 um, PMOS 9/6 um and CMFB PMOS 3/4 um |
+| ota | spice/ota.spice | Two-stage fully differential OTA: nfet_01v8_lvt pair at 40 uA, pfet_01v8_lvt second stage at 50 uA a side, 1.8 pF Miller capacitors with 2.1 kohm nulling resistors, CMFB steering 4 of 20 uA of each load, the loads' 40 uA reference (its drain resistor, like the CMFB diodes', written as the two segments that are drawn), cboost (eight 1.49 pF units a side), start-up device with a 3 pF integrator on its gate. Every mirror device that sets the first stage's balance is built from a large unit: NMOS 12/5 um, PMOS 9/6 um and CMFB PMOS 3/4 um |
 | reset_switch | spice/reset_switch.spice | 40 kohm of res_high_po in series with an LVT transmission gate, half-size dummies on the summing node |
 | core | spice/core.spice, layout/core.py | ota and two reset_switch, the drawn leaf. Its OTA outputs and the switches' far ends are separate pins, joined at the channel level |
 | switch_driver | spice/switch_driver.spice | Phases ph, phb and the dummy phases from reset, an inverter and an always-on pass gate with no latch between them |
@@ -127,7 +158,7 @@ Other targets: `make gmid` writes the gm/ID tables to build/gmid (one CSV a devi
 | sequencer | rtl/rishold_seq.sv | rst_n and test synchronisers, power-up reset, reset timing from the strobe, and test_out_en |
 | model | model/rishold_model.py, model/fit.py | The channel's behavioural model and its fits to block runs |
 
-The core is 165.8 by 454.4 um. Its input pair and CMFB pair are common-centroid over two rows, with the load reference's cascode (XMN1C) between the pair and its end dummies. The forty NMOS mirror units sit in four point-symmetric rows with end dummies, the tail and the load reference (XMT and XMN1) in a checkerboard in the middle columns. The PMOS loads are three point-symmetric rows, the reference diode (XMP1) around both loads. The reset gates of both sides and their dummies are interleaved in one row, and the Miller, cboost and sense capacitors form a MIM block above the transistors. layout/core.py places devices that the kit's Magic procedures draw and wires them on met2 channels and a met3 bus. stage1p, stage1n and kick are labelled in its top cell, so that the benches can probe them in the extraction.
+The core is 165.8 by 463.0 um. Its input pair and CMFB pair are common-centroid over two rows, with the load reference's cascode (XMN1C) between the pair and its end dummies. The forty NMOS mirror units sit in four point-symmetric rows with end dummies, the tail and the load reference (XMT and XMN1) in a checkerboard in the middle columns. The PMOS loads are three point-symmetric rows, the reference diode (XMP1) around both loads. The reset gates of both sides and their dummies are interleaved in one row, with the start-up integrator's three units at its end, and the Miller, cboost and sense capacitors form a MIM block above the transistors. layout/core.py places devices that the kit's Magic procedures draw and wires them on met2 channels and a met3 bus. stage1p, stage1n and kick are labelled in its top cell, so that the benches can probe them in the extraction.
 
 ## Ports
 
@@ -162,9 +193,10 @@ rst_n asserts at once and is released through a two-flop synchroniser. After its
 | powerup | 2 us supply ramp from every node at 0 V, then idle | idd_ma, cm_error_mv, kick_idle_v |
 | deadstart | full supply with the outputs and summing nodes at 0 V | cm_error_dead_mv |
 | rearm | 100 us supply ramp with rst_n released at 0.2 us, then rst_n pulsed low at 101 us | cm_error_rearm_mv, with the output common mode's swing and kick before the pulse |
-| stability | Tian probes between the core's OTA outputs and the channel, in five loop states | pm_reset_deg, pm_settled_deg, pm_cm_deg, pm_test_deg |
+| stability | Tian probes between the core's OTA outputs and the channel, in five loop states; state 5 (reset with the pads, never allowed) prints a note where it has no margin | pm_reset_deg, pm_settled_deg, pm_cm_deg, pm_test_deg |
 | hd3 | 100 kHz tone, 400 mVpp at the output | hd3_dbc |
-| headroom | reset and released operating points, schematic only (`make headroom`) | headroom_reset_mv, headroom_settled_mv, reset_gate_kohm |
+| headroom | reset and released operating points, schematic only (`make headroom`) | headroom_reset_mv, headroom_settled_mv, reset_gate_kohm, the reference diodes' VSD against their loads', and trip_ua and trip_cm_error_mv, the first-stage current error and output common mode at which kick reaches 0.3 V |
+| dip | released, the supply dipped to dip_level for dip_length, then 20 us (`make dips`, no row) | cm_error_dip_mv, swing_dip_mv, kick_late_v |
 | seq_demo | sequencer and kit buffers alone, no row | power-up reset, release and enable times |
 | model | command bench (model/bench.py): block runs, the model's fit, and the step bench at reset_cycles 63 and 7 on the same netlist | agreement, eye_pct, the model's corners and noise, the fitted parameters |
 | seq_bench | Icarus bench of the sequencer against a reference model (scripts/seq_bench.py) | failures, unknown_outputs |

@@ -14,7 +14,7 @@ Rishold is the receive-baseband offset canceller for the I channel of a mobile U
 | test_inp, test_inn | in | Test-in pads, 1 Mohm and 100 pF each on the tester side |
 | test_outp, test_outn | out | Test-out pads, 1 Mohm and 100 pF each on the tester side |
 | clk | in | 16 MHz |
-| rst_n | in | Sequencer reset, active low, asserted at once and released through two flops. Held low until the supply is in range, and asserted again after a dropout |
+| rst_n | in | Sequencer reset, active low, asserted at once and released through two flops. Held low until the supply is in range, and asserted again after any dip of the supply below 0.9 V |
 | cw_on | in | CW-on strobe, asynchronous to clk |
 | reset_cycles[6:0] | in | Reset length in clock periods, minus one. Static: set before cw_on is strobed |
 
@@ -25,8 +25,8 @@ Rishold is the receive-baseband offset canceller for the I channel of a mobile U
 - With reset_cycles = 63 (4 us) the residual 15 us after CW-on is the stored offset's tenth, 0.1 to 0.3 mV input-referred on the locked samples. The model puts the shortest safe setting at reset_cycles = 9 at tt and 16 at ss_hot (see the curves below), so 63 leaves a margin of four times in length.
 - A strobe one clock period wide is captured, because it always spans one rising edge. The sequencer's bench checks this case and every phase of the strobe against the clock.
 - test passes a two-flop synchroniser, cleared with the sequencer's other synchronisers, so a change of test reaches test_out_en on the third rising clock edge after it (125 to 187.5 ns at 16 MHz). test_out_en is the synchronised test and not reset, registered. It falls on the edge that closes the reset and rises one period after the reset opens, so the test pads and the extra Miller capacitance (cboost) are never connected during a reset. test and reset_cycles are static pins, set before cw_on is strobed and held while the count runs: the tester selects the mode first and then strobes cw_on.
-- rst_n must stay low until the supply is in range, and must be asserted again after a dropout. If the power-up hold ends while the supply is still low, the summing nodes are left near 0.4 V, the starved input pair lets the start-up device and the CMFB swing the outputs rail to rail at about 2 MHz, and a CW-on reset is too short to bring the summing nodes back. An rst_n pulse once the supply is up recovers the channel through the next 16 us hold (rearm row).
-- The residual row holds for a jammer that has completed its step at least 1.14 us before the reset opens (about 3 us after CW-on at reset_cycles 63). A step that is still moving when the reset opens is stored only in part (see the arrival table below).
+- rst_n must stay low until the supply is in range, and must be asserted again after any dip of the supply below 0.9 V while the channel runs. Every dip swept that stayed at 0.9 V or above (1 to 30 us) left the channel back within 20 mV of its common mode 20 us later by itself, and so did dips to 0.7 V of up to 3 us; deeper or longer ones did not at some corner (supply dips, below). If the power-up hold ends while the supply is still low, or after such a dip, the summing nodes are left near 0.3 to 0.5 V and the input pair starved: the start-up device then holds the outputs 20 to 70 mV under vcm, or after some dips swings them rail to rail with the CMFB, and a CW-on reset is too short to bring the summing nodes back. An rst_n pulse once the supply is up recovers the channel through the next 16 us hold (rearm row).
+- The residual row holds for a jammer that has completed its step at least 1.15 us before the reset opens (about 3 us after CW-on at reset_cycles 63). A step that is still moving when the reset opens is stored only in part (see the arrival table below).
 - The output common mode is vdd/2 (0.81 to 0.99 V). It is a ratio of the supply, which keeps the tail sinks in saturation at 1.62 V; a 0.9 V level made from the bench current and a poly resistor would spread about 14%.
 
 ## Characteristics
@@ -73,22 +73,45 @@ Both configurations ended with SIGNOFF PASS. The core's DRC is clean and its LVS
 
 ### Jammer arrival
 
-The residual row holds for a step at the strobe. `make arrival` (commit 479933f, tt and ss_hot, three samples) swept the step's start and its ramp time against the reset, which opened 4.14 us after CW-on. Since 2319b7c the benches' sequencer drives its outputs 12 ns after the clock edge in place of 1 ns, so the reset opens 4.149 us after CW-on, and the sweep was not run again:
+The residual row holds for a step at the strobe. `make arrival` (commit 168e4cc, tt and ss_hot, three samples) swept the step's start and its ramp time against the reset, which opened 4.149 us after CW-on:
 
 | Step complete before the reset opens | tt, worst sample | ss_hot, worst sample |
 |---|---|---|
-| 4.0 us (step at CW-on) | 0.311 mV | 0.313 mV |
-| 1.64 us | 0.314 mV | 0.282 mV |
-| 1.24 us | 0.286 mV | 0.530 mV |
-| 1.14 us (3 us ramp from CW-on) | 0.308 mV | 0.290 mV |
-| 1.04 us | 0.280 mV | 1.026 mV, missed |
-| 0.84 us | 0.654 mV | 0.713 mV |
-| 0.64 us | 0.297 mV | 7.45 mV, missed |
-| 0.44 us | 14.7 mV, missed | 52.7 mV, missed |
-| 0.24 us | 98.4 mV, missed | 143 mV, missed |
-| ramp still running 0.86 us after the opening (5 us ramp) | 54.7 mV, missed | 59.3 mV, missed |
+| 4.05 us (step at CW-on) | 0.210 mV | 0.215 mV |
+| 1.65 us | 0.213 mV | 0.188 mV |
+| 1.25 us | 0.190 mV | 0.544 mV |
+| 1.15 us (3 us ramp from CW-on) | 0.207 mV | 0.192 mV |
+| 1.05 us | 0.293 mV | 1.054 mV, missed (1.02 mV on a second sample) |
+| 0.85 us | 0.662 mV | 0.990 mV |
+| 0.65 us | 0.371 mV | 6.15 mV, missed |
+| 0.45 us | 12.5 mV, missed | 48.0 mV, missed |
+| 0.25 us | 90.8 mV, missed | 138 mV, missed |
+| ramp still running 0.85 us after the opening (5 us ramp) | 54.0 mV, missed | 58.5 mV, missed |
 
-The residual therefore holds for a jammer whose step is complete at least 1.14 us before the reset opens, that is within about 3 us of CW-on at reset_cycles 63.
+The residual therefore holds for a jammer whose step is complete at least 1.15 us before the reset opens, that is within about 3 us of CW-on at reset_cycles 63.
+
+### Corner crossings
+
+`make crossed` (commit 168e4cc) ran step, function, powerup, deadstart, testmode, ac and stability once at fifteen crossings of the specification's ranges of process, supply, temperature and passives, step and powerup on two mismatch samples. All 225 row figures were met. The worst of each: residual 0.221 mV, lf_corner 4.05 kHz, hf_corner 1.93 MHz, pm_reset 61.9, pm_settled 81.5, pm_cm 58.8 and pm_test 54.3 degrees, startup 5.56 mV, startup_samples 9.51 mV, kick_off 0.100 V, dead_start 7.56 mV, test_dc_error 0.065 mV and test_dc_error_09v 0.245 mV, with no FM0 half-bit wrong. The worst crossing of the start-up rows, fs at 1.62 V and 85 C with res and cap high, is the project corner fs_hot of the table above. The README lists where each worst figure lies.
+
+### Mismatch
+
+`make montecarlo` (commit 168e4cc, 100 samples, seed 2) met every row on every sample. abs(mean) + 3 sigma: residual 0.304 to 0.307 mV over the five corners (worst sample 0.309 mV), offset 3.61 mV at tt, cm_offset 9.79 mV at tt, 11.5 mV at ss_cold and 10.9 mV at ff_hot (worst sample 11.2 mV). kick stayed at or below 0.094 V once settled in all 500 step runs, and reaches 0.3 V only with the output common mode 40.6 to 51.3 mV under vcm (`make headroom`, commit 743411b).
+
+### Supply dips
+
+`make dips` (commit 168e4cc) dipped the supply, with 0.5 us edges, while the channel was released, at ss_cold, ff_hot, fs_hot and sf_cold. Recovered means within 20 mV of its common mode, with kick at most 0.3 V, 20 us after the supply came back:
+
+| Dip level | 1 us | 3 us | 10 us | 30 us |
+|---|---|---|---|---|
+| 0 V | not at ss_cold, ff_hot, fs_hot | not at any | not at any | not at any |
+| 0.3 V | not at fs_hot | not at ff_hot, fs_hot | not at ss_cold, ff_hot, fs_hot | not at ss_cold, ff_hot, fs_hot |
+| 0.5 V | not at fs_hot | not at ff_hot, fs_hot | not at ff_hot, fs_hot | not at ff_hot, fs_hot |
+| 0.7 V | recovered | recovered | not at fs_hot | not at fs_hot |
+| 0.9 V | recovered | recovered | recovered | recovered |
+| 1.2 V | recovered | recovered | recovered | recovered |
+
+Hence the rst_n condition above. Where a dip was not recovered from, the outputs were held 21 to 66 mV under vcm, except at 8 of the 96 points, where the start-up device and the CMFB swung them by more than 0.1 V (design review, R33; signoff/pending).
 
 ## Model
 

@@ -52,9 +52,20 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Larger loads at the edge of saturation.** The 9/6 um loads at gm/ID 6 had 0.46 V of VSD at ff_hot against their diode's 0.67 V, and the nominal error rose from 2.5 to 7.5 mV there. A resistor in each reference diode's drain (5.2 kohm at 40 uA, 20 kohm at 10 uA) now gives the diode the loads' VSD.
 - **CM phase margin down to 53 degrees.** The CMFB diode and mirrors at 3/4 um put a pole near 16 MHz on their gate node, and pm_cm fell from 57.9 to 53.1 degrees at ff_hot with the core extracted. The sense capacitors went from 0.1 to 0.4 pF, so that the divider stays flat against the CMFB pair's gate through the crossover, and pm_cm is 60.4 degrees.
 - **False operating points again.** With the new OTA and the 12 Mohm Rf the ac deck's first point failed from its guess at sf_cold and at ss_cold, and gmin or source stepping walked to res_xhigh_po's branch where the body's resistance turns negative (summing nodes at 2.7 V, Rf's inner nodes at -4 kV), so lf_corner could not be read. Which corner failed moved with every change of the guess or options. benches/op_start.spice and the stability deck now check that the outputs sit at vcm and the summing nodes at the outputs, and try source stepping and then a 100 us transient operating point before they fail the run.
-- **No released operating point at one crossing.** At fs, 1.98 V, 85 C the stability deck's released point failed every fallback (gmin stepping, a transient operating point, source stepping) or left the outputs off vcm, so `make crossed` measured no margins there. A first check that held the summing nodes within 20 mV of the outputs also sent correct points down the fallbacks, because junction leakage through Rf moves them some tens of millivolts at 85 C; the check now allows 200 mV. The crossing stays a listed miss.
+- **No released operating point at one crossing.** At fs, 1.98 V, 85 C the stability deck's released point failed every fallback (gmin stepping, a transient operating point, source stepping) or left the outputs off vcm, so `make crossed` measured no margins there. A first check that held the summing nodes within 20 mV of the outputs also sent correct points down the fallbacks, because junction leakage through Rf moves them some tens of millivolts at 85 C; the check now allows 200 mV. The crossing was a listed miss until c8add1e, whose resized reference resistors changed the released point enough that the first Newton solve finds it; the fallbacks are unchanged.
 - **Start-up clamp made the dead state stable.** An NMOS that held kick low whenever the reset was open stopped the oscillation after an early release, but in released operation nothing then left the dead state, and the decks with no transient found it (ac at ff_hot, ss_cold and sf_cold). The clamp was taken out.
 - **A dead channel read as a residual.** A channel whose outputs sat at 0 V showed no differential output, and the residual row read it as met (a run on a half-edited netlist gave 0.004 mV). The step measurement now fails the run when the output common mode is more than 0.1 V from vcm.
+
+## Common mode at the crossings
+
+- **Reference diode in triode at fs, 1.62 V, 85 C.** XRP1 was written as one 5.2 um segment (6.14 kohm at tt in the kit's model, where 5.2 kohm was meant) and drawn as two 2.6 um segments, each with its two heads (7.10 kohm). At 85 C with res high and a fast PMOS its 0.29 V drop left XMP1 below its vdsat while the loads, at the second stage's 0.41 V of VSG, sat 52 mV above theirs, so the loads carried more than their reference, XMDB followed into triode, and the output common mode sat 35.8 mV low with kick half on (`make crossed` at that crossing). The resistors are now written as drawn, two segments each, and sized with their heads.
+- **No length fits every corner.** The drop that matches a diode to its loads is 0.21 to 0.23 V at the fast hot corners and 0.14 V at ss_cold, and the loads sit within 57 mV of their vdsat at fs and 85 C, where a few tens of millivolts between the diode's VSD and theirs move the output common mode by millivolts. Over six lengths of XRP1 and XRDA/B (schematic op at eleven corners and crossings) the error at fs, 1.62 V, 85 C and at fs, 1.98 V, 85 C moved in opposite directions by about 11 mV together, so the lengths centre it: -5.1 and +5.5 mV.
+- **One segment shorted its own resistor.** layout/core.py takes a chain's two ends from the bottom heads of its first and last segments, which is right only for an even count. A one-segment XRP1 joined pshift to pbias, and LVS failed on those nets. The resistors stay two segments each.
+- **Start-up device swinging the outputs after a dropout.** After a supply dip to 0 V the reset switches' PMOS wells pull the summing nodes to about 0.5 V, the pair is starved, and kick with the CMFB swung the outputs rail to rail. A capacitor on kick turns it into an integrator: 2 to 5 pF held the outputs 50 to 70 mV under vcm at five corners (schematic), 1 pF still swung at ff_hot, 20 pF left the outputs at 0 V at ss_hot within the run, and no value held sf_cold. XMSP/N at L 4 swung without the capacitor, and at L 8 with 3 pF they could no longer pull the second stage up at ss_cold and ff_hot. XCK, 3 pF of NMOS gate, stays; `make dips` still finds 6 of 72 points that swing at ss_cold, ff_hot and fs_hot (24 before) and 2 of 24 at sf_cold.
+- **The integrator widened the core.** XCK's three 12/10 um units at the end of the first sink row made that row the widest, 183.0 um against 165.8 um. They sit at the end of the reset switches' NMOS row instead, which costs 8.6 um of height.
+- **The cboost fault stopped applying.** Its patch on layout/core.py named the switch row's old lines, so `patch` failed and signoff reported the fault as an error, not a catch. The patch was made again against the new row.
+- **A never-allowed state voided the margins.** With iref at 8 uA at ff_hot, state 5 of the stability deck (reset with the pads on, which the sequencer never allows) was no negative-feedback loop at its crossing, and benches/measure.py failed the whole run, so pm_reset, pm_settled, pm_cm and pm_test had no value. State 5 is now measured apart: where it has no margin, or no operating point, a note says so and the allowed states stand.
+- **Loop variables lost between operating points.** The headroom bench's first trip sweep kept its counter in a vector, which each `op` leaves behind in the previous plot, so every step failed. The counter and the current are shell variables.
 
 ## CI time
 
