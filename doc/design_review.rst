@@ -414,7 +414,8 @@ to R34). The figures of R29 are from ``.ci/run`` on clean clones of 707c434 and 
 empty HOME, run one after the other on one 8-core machine in one session. R30 to R34 were answered
 on commits c8add1e (the reference diodes' resistors, the fs_hot corner, the stability deck and the
 dip bench), 168e4cc (the start-up integrator) and 743411b (the headroom bench's new figures). Their
-row figures are from ``.ci/run`` on a clean clone of 743411b with an empty HOME
+row figures are from ``.ci/run`` on a clean clone of 6a16f94 (743411b with a fix to the model's decks)
+with an empty HOME
 (``signoff run signoff/rishold.toml``, spec/table.md and spec/values.csv), and the sweeps name
 their own runs. "Schematic op" means a scratch operating-point deck on the schematic, not kept.
 
@@ -489,15 +490,19 @@ their own runs. "Schematic op" means a scratch operating-point deck on the schem
      - ``make crossed`` on 168e4cc, all seven benches at the fifteen crossings (step and powerup on
        two samples): every row met. startup_samples at most 9.51 mV (fs, 1.62 V, 85 C, sample
        2), startup 5.56 mV (fs, 1.98 V, 85 C), dead_start 7.56 mV (fs, 1.62 V, 85 C), kick_off
-       0.100 V. At fs_hot in CI: CIFIG_FS_HOT.
+       0.100 V. At fs_hot in CI: startup 4.99 mV, startup_samples 10.3 mV (sample 3), dead_start 7.56 mV,
+       kick_off 0.102 V, and every row that names no corners met there.
      - Closed
    * - R31
      - cm_offset ran at tt and ss_cold only, while 30-sample runs gave 10.3 mV at ff_hot against
        9.7 mV at ss_cold.
      - Moderate
      - ff_hot joins the row.
-     - cm_offset (signed error, 30 samples, abs(mean) + 3 sigma within 20 mV): CIFIG_CM_OFFSET.
-       ``make montecarlo`` on 168e4cc (100 samples, seed 2): MCFIG_CM_OFFSET.
+     - cm_offset (signed error, 30 samples, abs(mean) + 3 sigma within 20 mV): 11.7 mV at tt,
+       13.8 mV at ss_cold and 11.5 mV at ff_hot. ``make montecarlo`` on 168e4cc (100 samples,
+       seed 2): 9.79, 11.5 and 10.9 mV, worst sample 11.2 mV at ff_hot. The start-up integrator
+       changed the mismatch that the fixed samples draw, so the 30-sample figures moved from
+       7.50 and 8.00 mV at tt and ss_cold on 707c434.
      - Closed
    * - R32
      - The 100-sample runs and the crossings of step, function, powerup, deadstart and testmode
@@ -517,10 +522,12 @@ their own runs. "Schematic op" means a scratch operating-point deck on the schem
        fallbacks failed, timestep too small), and pm_reset 61.9, pm_settled 81.5, pm_cm 61.3,
        pm_test 54.3 degrees. ``signoff sim ... stability --corner ff_hot --at i_ref=8u`` on
        c8add1e: pm_reset 57.7, pm_settled 79.6, pm_test 51.5, pm_cm 59.9 degrees, and the note
-       that state 5 is not negative feedback at its crossing. Mismatch: MCFIG_ALL. Start-up trip
+       that state 5 is not negative feedback at its crossing. Mismatch (``make montecarlo``, 100 samples): residual abs(mean) + 3 sigma 0.304 to
+       0.307 mV over five corners, offset 3.61 mV, cm_offset as in R31, every sample met. Start-up trip
        (``make headroom`` on 743411b): kick reaches 0.3 V with 0.95 to 1.4 uA into each
        first-stage output, 5 to 7% of a load's 20 uA, where the output common mode sits 40.6 to
-       51.3 mV under vcm (43.8 mV at fs_hot, whose nominal error is -5.1 mV), against MCFIG_TRIP.
+       51.3 mV under vcm (43.8 mV at fs_hot, whose nominal error is -5.1 mV), against at most 11.2 mV on the 100
+       samples; kick_settled_v stayed at or below 0.094 V in the 500 step runs of that sweep.
      - Closed
    * - R33, R24
      - The datasheet asked for rst_n after a dropout with no level. While released, a dip to 0 V
@@ -545,7 +552,9 @@ their own runs. "Schematic op" means a scratch operating-point deck on the schem
        fs_hot, none to 0.7 V for 10 us or more at fs_hot, and none to 0 V for 3 us or more at
        any of the four. Of the 72 points at ss_cold, ff_hot and fs_hot, 24 swung by more than
        0.1 V before the integrator (the same sweep on c8add1e) and 6 after it; at sf_cold 2 of
-       24 swing. rearm row: CIFIG_REARM. In the rearm deck's early release, before the pulse, the
+       24 swing. rearm row: 0.97 mV at ss_cold and 1.61 mV at ff_hot; before the pulse the same runs put
+       the output common mode between 0.661 and 0.760 V (ss_cold) and 0.834 and 0.936 V (ff_hot),
+       kick at most 1.10 V. In the rearm deck's early release, before the pulse, the
        output common mode stayed between 0.40 and 0.93 V at the six corners on three samples
        (schematic, with the integrator), against 0.005 to 1.07 V at ss_cold and 0.09 to 1.80 V
        at ff_hot without it.

@@ -21,39 +21,39 @@ Every analog block is at transistor level and the sequencer is SystemVerilog. Th
 
 ## Results
 
-The figures below are from `signoff run signoff/rishold.toml` in `.ci/run` on a clean clone of commit 2319b7c with an empty HOME (its spec/table.md and spec/values.csv), with the core extracted (C only) and the other blocks as schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and sf_cold (sf, 1.62 V, -40 C, res and cap high), with three fixed mismatch samples a corner for the residual and the model, and 30 at tt (offset, cm_offset) and at ss_cold (cm_offset). On an 8-core machine `.ci/run` took 1657 s of CPU time and 255 s of wall time there, against 5406 s and 1101 s for commit 707c434 on the same machine in the same session. Every row of signoff/rishold.toml was met, and `signoff run signoff/core.toml` in the same run gave SIGNOFF PASS (DRC, LVS, extraction and the core's gain-bandwidth row). doc/datasheet.md has every row with its source (extracted, model, RTL or flow), the model's figures and records, and the curves.
+The figures below are from `signoff run signoff/rishold.toml` in `.ci/run` on a clean clone of commit 6a16f94 with an empty HOME (its spec/table.md and spec/values.csv), with the core extracted (C only) and the other blocks as schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C), sf_cold (sf, 1.62 V, -40 C, res and cap high) and fs_hot (fs, 1.62 V, 85 C, res and cap high, the worst crossing of the output common mode), with three fixed mismatch samples a corner for the residual, the model and the start-up rows, and 30 at tt (offset, cm_offset) and at ss_cold and ff_hot (cm_offset). On an 8-core machine `.ci/run` took 1395 s of CPU time and 216 s of wall time there; commit 707c434 took 5406 s and 1101 s on the same machine. Every row of signoff/rishold.toml was met, and `signoff run signoff/core.toml` in the same run gave SIGNOFF PASS (DRC, LVS, extraction and the core's gain-bandwidth row). doc/datasheet.md has every row with its source (extracted, model, RTL or flow), the model's figures and records, and the curves.
 
 | Row | Limit | Typical (tt) | Worst | Where |
 |---|---|---|---|---|
-| residual (input-referred, 15 us after CW-on) | at most 1 mV | 0.117, 0.311, 0.208 mV | 0.313 mV | ss_hot sample 2 |
-| residual_sf_cold (project row) | at most 1 mV | | 0.310 mV | sf_cold sample 2 |
-| lf_corner | at most 5 kHz | 2.67 kHz | 4.05 kHz | ff_hot |
+| residual (input-referred, 15 us after CW-on) | at most 1 mV | 0.143, 0.210, 0.049 mV | 0.218 mV | ss_cold sample 2 |
+| residual_sf_cold (project row) | at most 1 mV | | 0.221 mV | sf_cold sample 2 |
+| lf_corner | at most 5 kHz | 2.67 kHz | 4.04 kHz | ff_hot |
 | hf_corner | at least 1.5 MHz | 2.57 MHz | 1.89 MHz | ss_hot |
-| offset, abs(mean) + 3 sigma | within 10 mV | 5.20 mV | | tt, 30 samples |
-| cm_offset, signed output common-mode error, abs(mean) + 3 sigma (project row) | within 20 mV | 7.50 mV | 7.99 mV | ss_cold, 30 samples |
+| offset, abs(mean) + 3 sigma | within 10 mV | 3.41 mV | | tt, 30 samples |
+| cm_offset, signed output common-mode error, abs(mean) + 3 sigma (project row) | within 20 mV | 11.7 mV | 13.8 mV | ss_cold, 30 samples (11.5 mV at ff_hot) |
 | noise at 100 kHz (.noise estimate, ignores switching) | at most 30 nV/rtHz | 16.2 | 19.3 | ss_hot |
-| test_dc_error (outputs at vdd/2) | at most 0.5 mV | 0.027 mV | 0.064 mV | ss_cold |
-| test_dc_error_09v (project row, each output in turn at 0.9 V) | at most 0.5 mV | 0.027 mV | 0.298 mV | ss_cold |
+| test_dc_error (outputs at vdd/2) | at most 0.5 mV | 0.027 mV | 0.065 mV | ss_cold |
+| test_dc_error_09v (project row, each output in turn at 0.9 V) | at most 0.5 mV | 0.027 mV | 0.297 mV | ss_cold |
 | supply_current | at most 0.5 mA | 0.209 mA | | tt only |
 | function_tt, function (FM0 half-bits wrong) | 0 | 0 | 0 | every corner |
 | pm_reset | at least 50 deg | 70.0 | 62.1 | ff_hot |
-| pm_settled | at least 50 deg | 85.3 | 81.0 | ff_hot |
+| pm_settled | at least 50 deg | 85.2 | 81.0 | ff_hot |
 | pm_cm | at least 50 deg | 64.0 | 60.4 | ff_hot |
 | pm_test | at least 45 deg | 59.3 | 54.2 | ff_hot |
-| startup (cm error 20 us after the ramp) | at most 20 mV | 1.67 mV | 3.27 mV | ss_hot |
-| startup_samples (project row, three samples) | at most 20 mV | 0.90, 7.03, 3.65 mV | 8.99 mV | ss_hot sample 2 |
-| kick_off (project row, start-up gate idle, three samples) | at most 0.3 V | 0.077, 0.078, 0.077 V | 0.093 V | ff_hot sample 2 |
-| dead_start (project row, from 0 V at full supply) | at most 20 mV | 1.71 mV | 7.67 mV | ss_cold |
-| rearm (project row, early release in a 100 us ramp, then rst_n) | at most 20 mV | | 3.15 mV | ff_hot |
-| core_gbw (signoff/core.toml, core alone, 7 pF a side) | at least 17 MHz | 26.9 MHz | 21.5 MHz | ss_hot |
+| startup (cm error 20 us after the ramp) | at most 20 mV | 0.43 mV | 4.99 mV | fs_hot |
+| startup_samples (project row, three samples) | at most 20 mV | 1.44, 5.47, 5.48 mV | 10.3 mV | fs_hot sample 3 |
+| kick_off (project row, start-up gate idle, three samples) | at most 0.3 V | 0.075, 0.079, 0.080 V | 0.102 V | fs_hot sample 3 |
+| dead_start (project row, from 0 V at full supply) | at most 20 mV | 0.53 mV | 7.56 mV | fs_hot |
+| rearm (project row, early release in a 100 us ramp, then rst_n) | at most 20 mV | | 1.61 mV | ff_hot |
+| core_gbw (signoff/core.toml, core alone, 7 pF a side) | at least 17 MHz | 26.8 MHz | 21.5 MHz | ss_hot |
 | hd3 (stretch) | at most -50 dBc | -70.0 dBc | -64.5 dBc | ff_hot |
-| model_agreement (model against extracted, at reset_cycles 63 and 7) | at most 1 | 0.087, 0.040, 0.026 | 0.49 | ff_hot sample 1 |
+| model_agreement (model against extracted, at reset_cycles 63 and 7) | at most 1 | 0.108, 0.099, 0.036 | 0.53 | ff_hot sample 3 |
 | eye_model (stretch, model) | at least 80% | 100.2% | 99.9% | sf_cold |
 | sequencer_bench, sequencer_reset (RTL) | 0 | 0, 0 | | 4610 checks |
 | sequencer_setup, sequencer_hold (flow, slow and fast, 5% derate) | at least 0 ns | | 9.38, 0.147 ns | |
 | sequencer_route (flow) | 0 | | 0 | |
 
-Every transistor figure in the table is extracted in this sense: the channel with its core extracted, or for core_gbw the extracted core alone. The model rows compare the model with the same extracted channel. The residual is the stored offset's tenth on every sample (each sample's output in reset is 1.2 to 3.1 mV), so it moves with the draw and not with the corner. The step response at tt (scripts/plot_step.py, as `make step` draws it, on the same run's three tt samples) is in doc/step_tt.png, and the drawn core in doc/core_layout.png. The noise figure adds Rf's thermal noise by hand, because the kit's poly resistors make no noise in ngspice's .noise, and the deck prints both parts. ngspice also drops res_xhigh_po's temperature coefficients, so every deck sets them again on Rf's body sources (benches/rf_temperature.spice).
+Every transistor figure in the table is extracted in this sense: the channel with its core extracted, or for core_gbw the extracted core alone. The model rows compare the model with the same extracted channel. The residual is the stored offset's tenth on every sample, so it moves with the draw and not with the corner. Adding the start-up integrator to the drawn core changed the mismatch that the fixed samples draw: the nominal figures stayed within 0.3% of the run before it (commit c8add1e, signoff run on the working tree, not a clean clone), while every sampled figure moved (residual worst 0.312 mV before, cm_offset 7.50 and 7.99 mV at tt and ss_cold on 2319b7c), within the 100-sample spread of the mismatch section below. The step response at tt (scripts/plot_step.py, as `make step` draws it, on the same run's three tt samples) is in doc/step_tt.png, and the drawn core in doc/core_layout.png. The noise figure adds Rf's thermal noise by hand, because the kit's poly resistors make no noise in ngspice's .noise, and the deck prints both parts. ngspice also drops res_xhigh_po's temperature coefficients, so every deck sets them again on Rf's body sources (benches/rf_temperature.spice).
 
 ### Jammer arrival
 
@@ -178,7 +178,7 @@ The core is 165.8 by 463.0 um. Its input pair and CMFB pair are common-centroid 
 
 ## Operation
 
-rst_n asserts at once and is released through a two-flop synchroniser. After its release the sequencer holds reset for 256 clock periods (16 us) whatever the strobe does, and then until the first strobe has been counted out, so the channel powers up in unity feedback and the summing nodes' common mode has time to follow the outputs through the reset path. rst_n must be held low until the supply is in range and asserted again after a dropout, because a hold that ends while the supply is still low leaves the summing nodes low, and only the next power-up hold brings them back. Each rising edge of cw_on, after a two-flop synchroniser, starts a count of reset_cycles + 1 clock periods and asserts reset, and a new edge restarts the count. test passes a two-flop synchroniser too, and test_out_en is its synchronised value and not reset, registered, so the test-out gates and cboost are connected only while the channel is released. test and reset_cycles are static pins, so the tester selects the mode first and then strobes cw_on.
+rst_n asserts at once and is released through a two-flop synchroniser. After its release the sequencer holds reset for 256 clock periods (16 us) whatever the strobe does, and then until the first strobe has been counted out, so the channel powers up in unity feedback and the summing nodes' common mode has time to follow the outputs through the reset path. rst_n must be held low until the supply is in range and asserted again after any dip of the supply below 0.9 V, because a hold that ends while the supply is still low, or such a dip, leaves the summing nodes low, and only the next power-up hold brings them back. Each rising edge of cw_on, after a two-flop synchroniser, starts a count of reset_cycles + 1 clock periods and asserts reset, and a new edge restarts the count. test passes a two-flop synchroniser too, and test_out_en is its synchronised value and not reset, registered, so the test-out gates and cboost are connected only while the channel is released. test and reset_cycles are static pins, so the tester selects the mode first and then strobes cw_on.
 
 ## Benches
 

@@ -22,7 +22,7 @@ Rishold is the receive-baseband offset canceller for the I channel of a mobile U
 
 - After rst_n is released the channel stays in reset for 256 clock periods and until the first strobe has been counted out, so it powers up in unity feedback.
 - Each rising edge of cw_on is synchronised by two flops and closes the reset three clock edges after the strobe. Reset opens reset_cycles + 1 periods later. A new edge during the count restarts it.
-- With reset_cycles = 63 (4 us) the residual 15 us after CW-on is the stored offset's tenth, 0.1 to 0.3 mV input-referred on the locked samples. The model puts the shortest safe setting at reset_cycles = 9 at tt and 16 at ss_hot (see the curves below), so 63 leaves a margin of four times in length.
+- With reset_cycles = 63 (4 us) the residual 15 us after CW-on is the stored offset's tenth, 0.1 to 0.3 mV input-referred on the locked samples. The model puts the shortest safe setting at reset_cycles = 8 at tt and 16 at ss_hot (see the curves below), so 63 leaves a margin of four times in length.
 - A strobe one clock period wide is captured, because it always spans one rising edge. The sequencer's bench checks this case and every phase of the strobe against the clock.
 - test passes a two-flop synchroniser, cleared with the sequencer's other synchronisers, so a change of test reaches test_out_en on the third rising clock edge after it (125 to 187.5 ns at 16 MHz). test_out_en is the synchronised test and not reset, registered. It falls on the edge that closes the reset and rises one period after the reset opens, so the test pads and the extra Miller capacitance (cboost) are never connected during a reset. test and reset_cycles are static pins, set before cw_on is strobed and held while the count runs: the tester selects the mode first and then strobes cw_on.
 - rst_n must stay low until the supply is in range, and must be asserted again after any dip of the supply below 0.9 V while the channel runs. Every dip swept that stayed at 0.9 V or above (1 to 30 us) left the channel back within 20 mV of its common mode 20 us later by itself, and so did dips to 0.7 V of up to 3 us; deeper or longer ones did not at some corner (supply dips, below). If the power-up hold ends while the supply is still low, or after such a dip, the summing nodes are left near 0.3 to 0.5 V and the input pair starved: the start-up device then holds the outputs 20 to 70 mV under vcm, or after some dips swings them rail to rail with the CMFB, and a CW-on reset is too short to bring the summing nodes back. An rst_n pulse once the supply is up recovers the channel through the next 16 us hold (rearm row).
@@ -31,7 +31,7 @@ Rishold is the receive-baseband offset canceller for the I channel of a mobile U
 
 ## Characteristics
 
-Every figure below is from `.ci/run` on a clean clone of commit 2319b7c with an empty HOME, which ran `signoff run` on signoff/rishold.toml and signoff/core.toml. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low) and sf_cold (sf, 1.62 V, -40 C, res and cap high). Rows on mismatch samples use the locked fixed seeds. The Source column says what was simulated:
+Every figure below is from `.ci/run` on a clean clone of commit 6a16f94 with an empty HOME, which ran `signoff run` on signoff/rishold.toml and signoff/core.toml. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low), sf_cold (sf, 1.62 V, -40 C, res and cap high) and fs_hot (fs, 1.62 V, 85 C, res and cap high). Rows on mismatch samples use the locked fixed seeds. The Source column says what was simulated:
 
 - **extracted**: the whole channel in ngspice with the drawn core extracted (C only) and the other blocks as schematics with estimated wire loads.
 - **model**: the Python model, with parameters fitted to block runs of the same corner and sample.
@@ -39,29 +39,29 @@ Every figure below is from `.ci/run` on a clean clone of commit 2319b7c with an 
 
 | Row | Limit | Typical (tt) | Worst | Where | Source |
 |---|---|---|---|---|---|
-| Residual, input-referred, 15 us after CW-on | at most 1 mV | 0.117, 0.311, 0.208 mV | 0.313 mV | ss_hot sample 2 | extracted |
-| Residual at sf_cold (project row) | at most 1 mV | | 0.310 mV | sf_cold sample 2 | extracted |
-| Settled low-frequency corner | at most 5 kHz | 2.67 kHz | 4.05 kHz | ff_hot | extracted |
+| Residual, input-referred, 15 us after CW-on | at most 1 mV | 0.143, 0.210, 0.049 mV | 0.218 mV | ss_cold sample 2 | extracted |
+| Residual at sf_cold (project row) | at most 1 mV | | 0.221 mV | sf_cold sample 2 | extracted |
+| Settled low-frequency corner | at most 5 kHz | 2.67 kHz | 4.04 kHz | ff_hot | extracted |
 | Upper -3 dB corner | at least 1.5 MHz | 2.57 MHz | 1.89 MHz | ss_hot | extracted |
-| Output offset after reset, abs(mean) + 3 sigma | within 10 mV | 5.20 mV | | tt, 30 samples | extracted |
-| Output common mode from vcm after reset, signed, abs(mean) + 3 sigma (project row) | within 20 mV | 7.50 mV | 7.99 mV | ss_cold, 30 samples | extracted |
+| Output offset after reset, abs(mean) + 3 sigma | within 10 mV | 3.41 mV | | tt, 30 samples | extracted |
+| Output common mode from vcm after reset, signed, abs(mean) + 3 sigma (project row) | within 20 mV | 11.7 mV | 13.8 mV | ss_cold, 30 samples (11.5 mV at ff_hot) | extracted |
 | Input-referred noise at 100 kHz (.noise estimate that ignores the switching) | at most 30 nV/rtHz | 16.2 | 19.3 | ss_hot | extracted |
-| Test mode, DC error to the test-out pad (outputs at vdd/2) | at most 0.5 mV | 0.027 mV | 0.064 mV | ss_cold | extracted |
-| Test mode, DC error with each output at 0.9 V (project row) | at most 0.5 mV | 0.027 mV | 0.298 mV | ss_cold | extracted |
+| Test mode, DC error to the test-out pad (outputs at vdd/2) | at most 0.5 mV | 0.027 mV | 0.065 mV | ss_cold | extracted |
+| Test mode, DC error with each output at 0.9 V (project row) | at most 0.5 mV | 0.027 mV | 0.297 mV | ss_cold | extracted |
 | Supply current | at most 0.5 mA | 0.209 mA | | tt only | extracted |
 | FM0 half-bits wrong, 640 kbps, from 15 us after CW-on | 0 | 0 | 0 | every corner | extracted |
 | Phase margin in reset | at least 50 deg | 70.0 | 62.1 | ff_hot | extracted |
-| Phase margin settled | at least 50 deg | 85.3 | 81.0 | ff_hot | extracted |
+| Phase margin settled | at least 50 deg | 85.2 | 81.0 | ff_hot | extracted |
 | Common-mode loop phase margin | at least 50 deg | 64.0 | 60.4 | ff_hot | extracted |
 | Phase margin in test mode | at least 45 deg | 59.3 | 54.2 | ff_hot | extracted |
-| Start-up, output common-mode error 20 us after the ramp | at most 20 mV | 1.67 mV | 3.27 mV | ss_hot | extracted |
-| Start-up on three samples (project row) | at most 20 mV | | 8.99 mV | ss_hot sample 2 | extracted |
-| Start-up device's gate when idle (project row) | at most 0.3 V | | 0.093 V | ff_hot sample 2 | extracted |
-| Dead start from 0 V at full supply (project row) | at most 20 mV | 1.71 mV | 7.67 mV | ss_cold | extracted |
-| Re-arm after an early release in a 100 us ramp (project row) | at most 20 mV | | 3.15 mV | ff_hot | extracted |
-| Core gain-bandwidth product, 7 pF a side (signoff/core.toml) | at least 17 MHz | 26.9 MHz | 21.5 MHz | ss_hot | extracted |
+| Start-up, output common-mode error 20 us after the ramp | at most 20 mV | 0.43 mV | 4.99 mV | fs_hot | extracted |
+| Start-up on three samples (project row) | at most 20 mV | 5.48 mV | 10.3 mV | fs_hot sample 3 | extracted |
+| Start-up device's gate when idle (project row) | at most 0.3 V | 0.080 V | 0.102 V | fs_hot sample 3 | extracted |
+| Dead start from 0 V at full supply (project row) | at most 20 mV | 0.53 mV | 7.56 mV | fs_hot | extracted |
+| Re-arm after an early release in a 100 us ramp (project row) | at most 20 mV | | 1.61 mV | ff_hot | extracted |
+| Core gain-bandwidth product, 7 pF a side (signoff/core.toml) | at least 17 MHz | 26.8 MHz | 21.5 MHz | ss_hot | extracted |
 | HD3, 100 kHz at 400 mVpp out (stretch) | at most -50 dBc | -70.0 dBc | -64.5 dBc | ff_hot | extracted |
-| Model agreement on the 15 us residual | at most 1 | 0.087, 0.040, 0.026 | 0.49 | ff_hot sample 1 | model against extracted |
+| Model agreement on the 15 us residual | at most 1 | 0.108, 0.099, 0.036 | 0.53 | ff_hot sample 3 | model against extracted |
 | FM0 eye at 40 kbps, 20 us after CW-on, share of settled (stretch) | at least 80% | 100.2% | 99.9% | sf_cold | model |
 | Sequencer bench failures | 0 | 0 | | 4610 checks in 16 scenarios | RTL |
 | Sequencer outputs unknown after reset | 0 | 0 | | | RTL |
@@ -121,28 +121,29 @@ The model bench (model/bench.py) takes its parameters from four block runs at th
 
 | Corner | Residual at 7, model / extracted (mV) | Residual at 63, model / extracted (mV) | Agreement, worst sample |
 |---|---|---|---|
-| tt | 3.30 / 3.36, 3.65 / 3.68, 3.42 / 3.41 | 0.118 / 0.118, 0.310 / 0.311, 0.207 / 0.208 | 0.087 |
-| ss_cold | 22.8 / 22.2, 22.6 / 22.4, 22.0 / 22.1 | 0.127 / 0.123, 0.303 / 0.310, 0.197 / 0.203 | 0.14 |
-| ss_hot | 25.0 / 25.2, 24.8 / 25.7, 24.6 / 25.3 | 0.128 / 0.122, 0.307 / 0.313, 0.203 / 0.208 | 0.17 |
-| ff_hot | 1.72 / 1.91, 4.97 / 4.93, 4.50 / 4.41 | 0.115 / 0.115, 0.311 / 0.312, 0.214 / 0.214 | 0.49 |
+| tt | 3.24 / 3.31, 3.11 / 3.17, 2.90 / 2.90 | 0.144 / 0.143, 0.209 / 0.210, 0.051 / 0.049 | 0.108 |
+| ss_cold | 22.9 / 22.6, 21.0 / 21.4, 21.0 / 21.3 | 0.153 / 0.149, 0.213 / 0.218, 0.048 / 0.040 | 0.17 |
+| ss_hot | 25.2 / 25.5, 25.9 / 25.0, 24.2 / 24.9 | 0.153 / 0.146, 0.210 / 0.215, 0.050 / 0.044 | 0.18 |
+| ff_hot | 2.60 / 2.40, 5.95 / 5.43, 2.36 / 2.13 | 0.140 / 0.140, 0.205 / 0.205, 0.058 / 0.058 | 0.53 |
 
 The model's other figures from the same run (nominal, no mismatch):
 
 | Corner | Settled corner (kHz) | Upper corner (MHz) | Noise at 100 kHz (nV/rtHz) | Fitted summing-node capacitance (pF) | Fitted input resistance (ohm) |
 |---|---|---|---|---|---|
-| tt | 2.68 | 2.63 | 17.5 | 5.1 | 185 |
-| ss_cold | 1.75 | 2.34 | 14.3 | 7.1 | 149 |
-| ss_hot | 2.43 | 1.89 | 21.1 | 6.9 | 149 |
-| ff_hot | 4.07 | 2.96 | 18.7 | 0.0 | 313 |
-| sf_cold | 1.75 | 2.36 | 14.1 | 6.4 | 157 |
+| tt | 2.68 | 2.62 | 16.8 | 2.6 | 281 |
+| ss_cold | 1.75 | 2.30 | 14.6 | 8.8 | 117 |
+| ss_hot | 2.43 | 1.89 | 21.1 | 7.1 | 150 |
+| ff_hot | 4.07 | 2.72 | 19.2 | 1.3 | 248 |
+| sf_cold | 1.75 | 2.36 | 14.2 | 6.6 | 162 |
+| fs_hot | 2.43 | 2.37 | 19.9 | 4.1 | 167 |
 
-The model's settled corner lies within 1% of the ac bench's at every corner. Its upper corner and noise are estimates from a one-pole OTA and are not held to a limit. The fitted summing-node capacitance and input resistance are effective values that make the release follow the block run, not drawn parts; at ff_hot the capacitance fits at its lower bound of zero. At reset_cycles 7 the model reads within 2% at tt and 10% low at ff_hot sample 1. The residual there depends steeply on when the reset closes, because the outputs are still slewing after the step: the clean clone of 707c434, whose sequencer's outputs came 11 ns earlier, read 3.95 to 4.28 mV on the transistors at tt, and the same tree with the step moved 11 ns earlier read 3.36 to 3.69 mV (`signoff sim` with `--at reset_cycles=7 --at step_delay=-11n`), which the present 3.36 to 3.68 mV match. The input-plate term was added because ff_hot sample 1 missed the agreement row at reset_cycles 7 (1.13) without it, while a refit from the other samples' parameters returned the same minimum.
+The model's settled corner lies within 1% of the ac bench's at every corner. Its upper corner and noise are estimates from a one-pole OTA and are not held to a limit. The fitted summing-node capacitance and input resistance are effective values that make the release follow the block run, not drawn parts. At reset_cycles 7 the model reads within 2.2% at tt and 9 to 11% high at ff_hot. The residual there depends steeply on when the reset closes, because the outputs are still slewing after the step: the clean clone of 707c434, whose sequencer's outputs came 11 ns earlier, read 3.95 to 4.28 mV on the transistors at tt, and the same tree with the step moved 11 ns earlier read 3.36 to 3.69 mV (`signoff sim` with `--at reset_cycles=7 --at step_delay=-11n`), which the 3.36 to 3.68 mV of the clean-clone run of 2319b7c matched; the present samples draw other offsets and read 2.90 to 3.31 mV. The input-plate term was added because ff_hot sample 1 missed the agreement row at reset_cycles 7 (1.13) without it, while a refit from the other samples' parameters returned the same minimum.
 
-Long records on the model, which `make model-records` makes, were last run on the first OTA and the 10.6 Mohm Rf (clean-clone run of 766e770) and were not run again on this circuit:
+Long records on the model, which `make model-records` makes, are from its run on commit 6a16f94 (the model bench at tt and ss_hot on the nominal netlist):
 
-- **Residual against reset length (300 mV step):** at tt, 76.5 mV at reset_cycles 3, 4.61 mV at 7, 0.68 mV at 11, and under 1 uV from 23 on. At ss_hot, 119 mV at 3, 26.0 mV at 7, 0.72 mV at 11, 1.26 mV at 15 (the loop undershoots), and 0.036 mV at 23. Every setting from 9 (tt) or 16 (ss_hot) met 1 mV.
-- **Steps of each sign and size at reset_cycles 63:** every step from -300 to +300 mV left the same residual as no step. At reset_cycles 7 the residual grew with the size and was symmetric within 2%.
-- **FM0 eye:** the 40 kbps eye 20 us after CW-on was 99.8 to 100.4% of the settled eye at every corner.
+- **Residual against reset length (300 mV step):** at tt, 78.1 mV at reset_cycles 3, 24.2 mV at 5, 3.15 mV at 7, 0.202 mV at 11, and under 2 uV from 23 on. At ss_hot, 120 mV at 3, 24.5 mV at 7, 1.61 mV at 11, 1.21 mV at 15 (the loop undershoots), and 0.061 mV at 23. Every setting from 8 (tt) or 16 (ss_hot) met 1 mV.
+- **Steps of each sign and size at reset_cycles 63:** every step from -300 to +300 mV left the same residual as no step. At reset_cycles 7 the residual grew with the size, from 0.33 mV at 50 mV to 3.15 mV at 300 mV at tt (24.5 mV at ss_hot), and was symmetric within 3%.
+- **FM0 eye:** the 40 kbps eye 20 us after CW-on was 99.9 to 100.2% of the settled eye at the six corners (eye_model row of the clean-clone run of 6a16f94 above).
 
 ## Curves
 
@@ -155,7 +156,7 @@ Long records on the model, which `make model-records` makes, were last run on th
 | FM0 eye at 40 kbps, model | doc/fm0_eye.png | `make model-records` (writes build/fm0_eye.png) |
 | Core layout | doc/core_layout.png | `make plot` |
 
-The step plots (the tt plot from the three tt samples) and the pass band plot in doc/ were drawn from the run folders of the clean-clone run of 2319b7c named above. The reset-length and eye plots are from the model records of 766e770, on the first OTA and the 10.6 Mohm Rf, and were not drawn again.
+The step plots (the tt plot from the three tt samples) and the pass band plot in doc/ were drawn from the run folders of the clean-clone run of 6a16f94 named above, the reset-length and eye plots by `make model-records` on 6a16f94, and the core layout by `make plot` on 168e4cc, whose drawing 6a16f94 keeps.
 
 ![Step response](step_corners.png)
 ![Pass band](passband.png)
@@ -165,13 +166,13 @@ The step plots (the tt plot from the three tt samples) and the pass band plot in
 
 ## Planted faults
 
-Each is a patch under tests/faults/ that `signoff run` applies to a copy of the project. In the clean-clone run of 2319b7c every one turned its row or test from pass to fail.
+Each is a patch under tests/faults/ that `signoff run` applies to a copy of the project. In the clean-clone run of 6a16f94 every one turned its row or test from pass to fail.
 
 | Fault | Row that catches it |
 |---|---|
-| cboost gate driven from the inverted enable (OTA schematic and core drawing) | hf_corner, 0.26 to 0.34 MHz |
+| cboost gate driven from the inverted enable (OTA schematic and core drawing) | hf_corner, 0.26 to 0.34 MHz at the six corners |
 | Dummy drain joined to the output (core drawing, signoff/core.toml) | LVS |
-| Rf drawn from res_high_po | lf_corner, 15.3 to 24.0 kHz |
+| Rf drawn from res_high_po | lf_corner, 14.7 to 24.0 kHz |
 | Reset count loaded with reset_cycles + 1 | sequencer_bench |
 | Settling term dropped from the model | the model's test of a step that the reset leaves unsettled (tests/test_model.py). Held to model_agreement in the clean-clone run of 00dcae1, it read 4.64 to 4.98 on all 12 samples |
 
@@ -179,6 +180,6 @@ Each is a patch under tests/faults/ that `signoff run` applies to a copy of the 
 
 - The noise figure is a .noise estimate at the settled operating point. It ignores the switching, because ngspice has no periodic noise analysis. The kit's poly resistors make no noise in ngspice, so Rf's 4kT/R is added by hand, as the noise deck prints.
 - ngspice drops res_xhigh_po's temperature coefficients, and every deck sets them again on Rf's body sources.
-- The residual rows run on three fixed mismatch samples a corner. A 100-sample run at tt and ff_hot (`make montecarlo`) gave abs(mean) + 3 sigma of 0.34 mV on the first OTA and was not run again on this circuit.
+- The residual rows run on three fixed mismatch samples a corner. On 100 samples (`make montecarlo`, commit 168e4cc) abs(mean) + 3 sigma was 0.304 to 0.307 mV at the five corners of the residual rows (Mismatch, above).
 - The decks that start at their operating point (step, offset, function, testmode, hd3) run the sequencer with a 64-period power-up hold, which the first strobe's count outlasts; the power-up, dead-start and re-arm rows run the product's 256 periods.
 - In the benches the sequencer's clock is an event-driven 16 MHz ring in ngspice's digital domain, and the sequencer's outputs leave 12 ns after the clock edge, more than the transient's largest step, so that Icarus is never asked to go back in time. Before 2319b7c they left 1 ns after it, so the reset now closes and opens 11 ns later in every bench, which moved no row's figure at reset_cycles 63 by more than 1% (the clean-clone runs of 707c434 and 2319b7c).

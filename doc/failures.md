@@ -77,6 +77,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **A 1 ns output delay cut back accepted steps.** With the clock off the analog time points, the step that carries a clock edge can end up to 10 ns past it. d_cosim then shortens that step back to an output that comes 1 ns after the edge, and when the shortened step failed to converge ngspice asked Icarus for a time before the one it had run to (twice at 6.1365 us in the step deck at tt). The sequencer's outputs now leave 12 ns after the clock edge, longer than any step, so they go out without cutting a step back.
 - **Noise plot named by number.** The noise deck selected its spectrum as `noise1`, and the operating-point check that runs first moved the numbering, so the run stopped. The deck now reads the current plot after the analysis.
 
+- **Model decks lost the sequencer under a folder with capitals.** model/decks.py wrote the project's absolute path in place of $ROOT, and ngspice lowers the case of a deck's text outside its .include lines, so in a clone whose folder name had a capital letter d_cosim looked for the lower-cased path and found nothing. The timing block failed and the sample runs hung. The decks now copy each such file beside the deck under a lower-case name, as signoff does for its own decks.
+
 ## Layout
 
 - **Open-loop crossing taken for the gain-bandwidth product.** The core's row first read the OTA's open-loop unity-gain frequency with 7 pF a side, 14 MHz at tt, because the output pole near 10 MHz lies below the gain-bandwidth product there. The closed loops cross near 2.5 MHz, where that pole costs little, so the row reads the gain times the frequency at 1 MHz, 26.7 MHz at tt, and the deck prints the crossing beside it.
