@@ -540,7 +540,7 @@ their own runs. "Schematic op" means a scratch operating-point deck on the schem
        mode is judged against the startup row's 20 mV and kick against kick_off's 0.3 V) over
        six levels and four lengths at ss_cold, ff_hot, fs_hot and sf_cold, and
        scripts/dips.py writes the table. The datasheet asks for rst_n after any dip below
-       0.9 V. For the oscillation, kick now has 3 pF of NMOS gate (XCK): with 1 to 20 pF of
+       0.9 V. For the oscillation, kick now has 2.8 pF of NMOS gate (XCK, 0.8 pF idle): with 1 to 20 pF of
        MIM, and with XMSP/N at L 4 and 8 with and without 3 pF, tried on the schematic (a 10 us
        dropout to 0 V at six corners), 2 to 5 pF held the outputs 50 to 70 mV under vcm instead
        of swinging them at five corners but not at sf_cold, 1 pF swung at ff_hot, 20 pF left

@@ -102,11 +102,12 @@ XRDB2 cmref_mid cmref vss sky130_fd_pr__res_high_po w=0.35 l=7.5  ; as XRDA1
 * XCK makes kick a slow integrator. After a supply dropout or an early release the summing nodes
 * can sit near 0.5 V with the pair starved; kick with its own few femtofarads then swung the
 * outputs rail to rail with the CMFB at about 2 MHz (0.2 and 0.6 pF made the swing slower and
-* larger). With 3 pF the start-up device holds the outputs 50 to 70 mV under vcm instead, until
-* rst_n re-arms the hold, at every locked corner and fs_hot after a 10 us dropout to 0 V (not at
-* sf_cold) and at all six in the early release (schematic, design review R33). It is an NMOS
-* gate, which is in inversion whenever kick is high enough to act, in a tenth of a MIM's area.
-XCK vss kick vss vss sky130_fd_pr__nfet_01v8 w=12 l=10 m=3 mult=3 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 3 pF above its threshold, three units
+* larger). With 2 to 5 pF the start-up device holds the outputs 50 to 70 mV under vcm instead,
+* until rst_n re-arms the hold, at every locked corner and fs_hot after a 10 us dropout to 0 V
+* (not at sf_cold) and at all six in the early release (schematic, design review R33); some
+* other dips still swing (make dips). It is an NMOS gate, in inversion whenever kick is high
+* enough to act, in a quarter of a MIM's area.
+XCK vss kick vss vss sky130_fd_pr__nfet_01v8 w=12 l=10 m=3 mult=3 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 2.8 pF above its threshold, 0.8 pF idle, three units
 XMKP kick cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; one CMFB unit, 2 uA at balance
 XMKN kick nbias vss vss sky130_fd_pr__nfet_01v8 w=6.7 l=5 ad=1.943 as=1.943 pd=13.98 ps=13.98  ; 2.8 uA in saturation, 0.56 of an NMOS unit
 XMSP stage1p kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; off with kick at 0.1 V, L 2 limits the kick

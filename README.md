@@ -106,7 +106,7 @@ The step runs of the same sweep printed kick_settled_v at most 0.094 V (ss_hot),
 | fs_hot | 0.5 V for 1 us; 0.7 V for 10 us |
 | sf_cold | 0 V for 3 us (0 V for 1 us recovered) |
 
-Every dip that stayed at 0.9 V or above recovered at the four corners, and so did 0.7 V for up to 3 us. Where a dip was not recovered from, the 3 pF integrator on kick held the outputs 21 to 66 mV under vcm at most points, but at 8 of the 96 points kick and the CMFB still swung them by more than 0.1 V (rail to rail at most): 0 V for 3 us at ss_cold and ff_hot, 0.3 V for 30 us at ss_cold, 0.3 V for 3 and 10 us and 0.5 V for 30 us at ff_hot, and 0 V for 10 and 30 us at sf_cold. The same sweep on c8add1e, before the integrator, swung at 24 of the 72 points at ss_cold, ff_hot and fs_hot. A scratch run of that netlist at ss_cold (0 V for 10 us, schematic, not kept) was still 36 mV low, no longer swinging, 1.5 ms after the supply came back, as Rf brought the summing nodes back.
+Every dip that stayed at 0.9 V or above recovered at the four corners, and so did 0.7 V for up to 3 us. Where a dip was not recovered from, the 2.8 pF integrator on kick held the outputs 21 to 66 mV under vcm at most points, but at 8 of the 96 points kick and the CMFB still swung them by more than 0.1 V (rail to rail at most): 0 V for 3 us at ss_cold and ff_hot, 0.3 V for 30 us at ss_cold, 0.3 V for 3 and 10 us and 0.5 V for 30 us at ff_hot, and 0 V for 10 and 30 us at sf_cold. The same sweep on c8add1e, before the integrator, swung at 24 of the 72 points at ss_cold, ff_hot and fs_hot. A scratch run of that netlist at ss_cold (0 V for 10 us, schematic, not kept) was still 36 mV low, no longer swinging, 1.5 ms after the supply came back, as Rf brought the summing nodes back.
 
 Known limitations:
 
@@ -147,7 +147,7 @@ Other targets: `make gmid` writes the gm/ID tables to build/gmid (one CSV a devi
 | Block | File | Contents |
 |---|---|---|
 | bias | spice/bias.spice | NMOS reference diode with its cascode on vcm (two of the OTA's NMOS units), the cascode gates, and vcm = vdd/2 from two 300 kohm res_high_po |
-| ota | spice/ota.spice | Two-stage fully differential OTA: nfet_01v8_lvt pair at 40 uA, pfet_01v8_lvt second stage at 50 uA a side, 1.8 pF Miller capacitors with 2.1 kohm nulling resistors, CMFB steering 4 of 20 uA of each load, the loads' 40 uA reference (its drain resistor, like the CMFB diodes', written as the two segments that are drawn), cboost (eight 1.49 pF units a side), start-up device with a 3 pF integrator on its gate. Every mirror device that sets the first stage's balance is built from a large unit: NMOS 12/5 um, PMOS 9/6 um and CMFB PMOS 3/4 um |
+| ota | spice/ota.spice | Two-stage fully differential OTA: nfet_01v8_lvt pair at 40 uA, pfet_01v8_lvt second stage at 50 uA a side, 1.8 pF Miller capacitors with 2.1 kohm nulling resistors, CMFB steering 4 of 20 uA of each load, the loads' 40 uA reference (its drain resistor, like the CMFB diodes', written as the two segments that are drawn), cboost (eight 1.49 pF units a side), start-up device with a 2.8 pF integrator on its gate. Every mirror device that sets the first stage's balance is built from a large unit: NMOS 12/5 um, PMOS 9/6 um and CMFB PMOS 3/4 um |
 | reset_switch | spice/reset_switch.spice | 40 kohm of res_high_po in series with an LVT transmission gate, half-size dummies on the summing node |
 | core | spice/core.spice, layout/core.py | ota and two reset_switch, the drawn leaf. Its OTA outputs and the switches' far ends are separate pins, joined at the channel level |
 | switch_driver | spice/switch_driver.spice | Phases ph, phb and the dummy phases from reset, an inverter and an always-on pass gate with no latch between them |

@@ -61,7 +61,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Reference diode in triode at fs, 1.62 V, 85 C.** XRP1 was written as one 5.2 um segment (6.14 kohm at tt in the kit's model, where 5.2 kohm was meant) and drawn as two 2.6 um segments, each with its two heads (7.10 kohm). At 85 C with res high and a fast PMOS its 0.29 V drop left XMP1 below its vdsat while the loads, at the second stage's 0.41 V of VSG, sat 52 mV above theirs, so the loads carried more than their reference, XMDB followed into triode, and the output common mode sat 35.8 mV low with kick half on (`make crossed` at that crossing). The resistors are now written as drawn, two segments each, and sized with their heads.
 - **No length fits every corner.** The drop that matches a diode to its loads is 0.21 to 0.23 V at the fast hot corners and 0.14 V at ss_cold, and the loads sit within 57 mV of their vdsat at fs and 85 C, where a few tens of millivolts between the diode's VSD and theirs move the output common mode by millivolts. Over six lengths of XRP1 and XRDA/B (schematic op at eleven corners and crossings) the error at fs, 1.62 V, 85 C and at fs, 1.98 V, 85 C moved in opposite directions by about 11 mV together, so the lengths centre it: -5.1 and +5.5 mV.
 - **One segment shorted its own resistor.** layout/core.py takes a chain's two ends from the bottom heads of its first and last segments, which is right only for an even count. A one-segment XRP1 joined pshift to pbias, and LVS failed on those nets. The resistors stay two segments each.
-- **Start-up device swinging the outputs after a dropout.** After a supply dip to 0 V the reset switches' PMOS wells pull the summing nodes to about 0.5 V, the pair is starved, and kick with the CMFB swung the outputs rail to rail. A capacitor on kick turns it into an integrator: 2 to 5 pF held the outputs 50 to 70 mV under vcm at five corners (schematic), 1 pF still swung at ff_hot, 20 pF left the outputs at 0 V at ss_hot within the run, and no value held sf_cold. XMSP/N at L 4 swung without the capacitor, and at L 8 with 3 pF they could no longer pull the second stage up at ss_cold and ff_hot. XCK, 3 pF of NMOS gate, stays; `make dips` still finds 6 of 72 points that swing at ss_cold, ff_hot and fs_hot (24 before) and 2 of 24 at sf_cold.
+- **Start-up device swinging the outputs after a dropout.** After a supply dip to 0 V the reset switches' PMOS wells pull the summing nodes to about 0.5 V, the pair is starved, and kick with the CMFB swung the outputs rail to rail. A capacitor on kick turns it into an integrator: 2 to 5 pF held the outputs 50 to 70 mV under vcm at five corners (schematic), 1 pF still swung at ff_hot, 20 pF left the outputs at 0 V at ss_hot within the run, and no value held sf_cold. XMSP/N at L 4 swung without the capacitor, and at L 8 with 3 pF they could no longer pull the second stage up at ss_cold and ff_hot. XCK, 2.8 pF of NMOS gate above its threshold, stays; `make dips` still finds 6 of 72 points that swing at ss_cold, ff_hot and fs_hot (24 before) and 2 of 24 at sf_cold.
 - **The integrator widened the core.** XCK's three 12/10 um units at the end of the first sink row made that row the widest, 183.0 um against 165.8 um. They sit at the end of the reset switches' NMOS row instead, which costs 8.6 um of height.
 - **The cboost fault stopped applying.** Its patch on layout/core.py named the switch row's old lines, so `patch` failed and signoff reported the fault as an error, not a catch. The patch was made again against the new row.
 - **A never-allowed state voided the margins.** With iref at 8 uA at ff_hot, state 5 of the stability deck (reset with the pads on, which the sequencer never allows) was no negative-feedback loop at its crossing, and benches/measure.py failed the whole run, so pm_reset, pm_settled, pm_cm and pm_test had no value. State 5 is now measured apart: where it has no margin, or no operating point, a note says so and the allowed states stand.
