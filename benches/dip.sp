@@ -18,17 +18,16 @@ rishold supply dip while released, and whether the channel recovers by itself
 .param dip_length = 10u
 .param dip_edge = 0.5u
 .param t_after = 20u
-.csparam t_back = {t_dip + 2 * dip_edge + dip_length}
 .csparam t_stop = {t_dip + 2 * dip_edge + dip_length + t_after}
 Vdd vdd 0 pwl(0 {vdd} {t_dip} {vdd} {t_dip + dip_edge} {dip_level} {t_dip + dip_edge + dip_length} {dip_level}
 + {t_dip + 2 * dip_edge + dip_length} {vdd})
 
 * REFERENCE CURRENT
-* The reference supply dips with the channel's. The reader's reference is a current source on
-* that supply, so it has 0.2 V of compliance: its 10 uA fall to nothing as its headroom goes.
-* An ideal source would drive iref to any voltage once the channel could not sink it.
-Vref_supply vref 0 pwl(0 {vdd} {t_dip} {vdd} {t_dip + dip_edge} {dip_level} {t_dip + dip_edge + dip_length} {dip_level}
-+ {t_dip + 2 * dip_edge + dip_length} {vdd})
+* The reference supply follows the channel's through a 0 V source, which keeps the reference
+* current out of i(Vdd). The reader's reference is a current source on that supply, so it has
+* 0.2 V of compliance: its 10 uA fall to nothing as its headroom goes. An ideal source would drive
+* iref to any voltage once the channel could not sink it.
+Vref_supply vref vdd 0
 Biref vref iref i = 10u * min(1, max(0, (v(vref) - v(iref)) / 0.2))
 
 * MIXER OUTPUT

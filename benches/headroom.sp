@@ -117,6 +117,12 @@ repeat 81
     alter itrip_p dc = $injected_a
     alter itrip_n dc = $injected_a
     op
+    * the false points of res_xhigh_po lie volts away, as in benches/op_start.spice
+    let sweep_off = abs((v(outp) + v(outn)) / 2 - v(xdut.vcm))
+    if sweep_off gt 0.2
+      echo "error: trip sweep off its branch by $&sweep_off V at $injected_a A"
+      quit 1
+    end
     if v(xdut.xcore.kick) ge 0.3
       let trip_now = $n * 0.05
       let cm_now = 1e3 * ((v(outp) + v(outn)) / 2 - v(xdut.vcm))
