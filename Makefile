@@ -56,14 +56,20 @@ seq-flow: | $(PACKAGES_STAMP)
 	$(PYTHON) flow/seq_flow.py
 
 # LAYOUT
-# the script regenerates its devices with Magic only when their list changes, so it always runs
+# each script regenerates its devices with Magic only when their list changes, so it always runs
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+LAYOUT_CELLS := core hp_network test_mux switch_driver bias
 
-layout: | $(PACKAGES_STAMP)
-	$(PYTHON) layout/core.py $(BUILD)/gds/core.gds
+layout: $(addprefix layout-,$(LAYOUT_CELLS))
+
+layout-%: | $(PACKAGES_STAMP)
+	$(PYTHON) layout/$*.py $(BUILD)/gds/$*.gds
 
 plot: layout
-	$(KLAYOUT_PYTHON) layout/plot.py $(BUILD)/gds/core.gds doc/core_layout.png
+	@for cell in $(LAYOUT_CELLS); do \
+	  echo "$(KLAYOUT_PYTHON) layout/plot.py $(BUILD)/gds/$$cell.gds doc/$${cell}_layout.png"; \
+	  $(KLAYOUT_PYTHON) layout/plot.py $(BUILD)/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # SIGN-OFF
 # every configuration in signoff/, whole; the limits files are included by them

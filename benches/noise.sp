@@ -35,14 +35,7 @@ Btemperature temperature 0 v = temper
 .control
 set num_threads=1
 
-* the meter's Rf follows the temperature as the channel's does
-foreach side p n
-  foreach segment 0 1 2 3 4 5 6 7 8 9 10 11
-    alter @b.xmeter.xrf{$side}{$segment}.brbody[tc1] = $&rf_tc1
-    alter @b.xmeter.xrf{$side}{$segment}.brbody[tc2] = 2.7e-6
-    alter @b.xmeter.xrf{$side}{$segment}.brbody[dtemp] = 2
-  end
-end
+* the meter's Rf follows the temperature as the channel's does (rf_temperature.spice)
 op
 let rf_mohm = 0.1 / abs(i(Vmeter_on)) / 1e6
 let kelvin_now = v(temperature) + 273.15

@@ -6,8 +6,7 @@ rishold loop stability by Tian's method
 .include ../spice/test_mux.spice
 
 * RF TEMPERATURE
-* as in benches/rf_temperature.spice, for the network placed here
-.csparam rf_rs = {sw_sky130_fd_pr__res_xhigh_po_rs}
+.include rf_temperature.spice
 
 * SUPPLY AND REFERENCE CURRENT
 * i_ref is a parameter, so that signoff sim --at can move the reference current
@@ -103,14 +102,6 @@ set wr_singlescale
 save v(outp) v(outn) v(outp_ota) v(outn_ota) v(vcm) v(sump) v(sumn) i(vprobe_p) i(vprobe_n) i(vmeter_out)
 + v(meter_sum) v(xmeter.inner)
 let supply = @vdd[dc]
-let rf_tc1 = -1.47e-3 - 5e-7 * rf_rs
-foreach side p n
-  foreach segment 0 1 2 3 4 5 6 7 8 9 10 11
-    alter @b.xhp.xrf{$side}{$segment}.brbody[tc1] = $&rf_tc1
-    alter @b.xhp.xrf{$side}{$segment}.brbody[tc2] = 2.7e-6
-    alter @b.xhp.xrf{$side}{$segment}.brbody[dtemp] = 2
-  end
-end
 
 * LOOP STATES
 * 1 reset, 2 released, 3 reset with the test input selected (test_out_en stays low in reset),

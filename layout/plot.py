@@ -1,6 +1,5 @@
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 # LAYER COLOURS
@@ -33,4 +32,6 @@ for spec, colour, alpha in LAYERS:
     props.dither_pattern = 0 if alpha > 0.5 else 1
     view.insert_layer(view.end_layers(), props)
 view.zoom_fit()
-view.save_image(png, 700, 1400)
+box = view.active_cellview().layout().top_cell().dbbox()
+scale = 1400 / max(box.width(), box.height())
+view.save_image(png, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))
