@@ -36,26 +36,22 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(test_outp) v(test_outn) v(reset) v(test_out_en)
-save @m.xdut.xmux.xnop.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xmux.xpop.msky130_fd_pr__pfet_01v8_lvt[gds]
-save @m.xdut.xmux.xntp.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xmux.xptp.msky130_fd_pr__pfet_01v8_lvt[gds]
 tran 10n 20u
 meas tran release2 when v(reset)=$&half_vdd fall=2
 meas tran enable2 when v(test_out_en)=$&half_vdd rise=2
 let enable_delay_ns = (enable2 - release2) * 1e9
 print enable_delay_ns
 
-* GATES AND OUTPUT COMMON MODE
-* at 16 us, with the pads connected and the outputs at vdd/2
+* GATE AND OUTPUT COMMON MODE
+* At 16 us, with the pads connected and the outputs at vdd/2. The drawn mux is renumbered, so
+* the output gate's resistance comes from its drop and the pad's 1 Mohm, not from its devices.
+* The input gates carry no DC, so they have no such figure here.
 let common_index = mean(time le 16u) * length(time) - 1
-let output_gate = 1 / (@m.xdut.xmux.xnop.msky130_fd_pr__nfet_01v8_lvt[gds]
-+ + @m.xdut.xmux.xpop.msky130_fd_pr__pfet_01v8_lvt[gds])
-let input_gate = 1 / (@m.xdut.xmux.xntp.msky130_fd_pr__nfet_01v8_lvt[gds]
-+ + @m.xdut.xmux.xptp.msky130_fd_pr__pfet_01v8_lvt[gds])
+let output_gate = (v(outp) - v(test_outp)) * 1e6 / v(test_outp)
 let output_gate_ohm = output_gate[common_index]
-let input_gate_ohm = input_gate[common_index]
 let vocm = (v(outp) + v(outn)) / 2
 let vocm_v = vocm[common_index]
-print output_gate_ohm input_gate_ohm vocm_v
+print output_gate_ohm vocm_v
 wrdata testmode.data v(outp) v(outn) v(test_outp) v(test_outn)
 .endc
 .end

@@ -15,7 +15,27 @@ XMP4 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=6 ad=2.61 as=2.61 pd=1
 XMN4 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; gm/ID 3.5, 1.13 to 1.22 V, sinks' lower device at 0.25 to 0.36 V
 
 * COMMON-MODE REFERENCE
-XRTOP vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=300  ; 300 kohm, 3 uA at 1.8 V
-XRBOT vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=300  ; matched to XRTOP, vcm = vdd/2
+* XRTOP and XRBOT as drawn, ten 30 um segments each interleaved between two end dummies; each segment
+* adds its heads, so both resistors carry the same ten pairs and vcm stays at vdd/2
+XRTOP1 vdd top1 vss sky130_fd_pr__res_high_po w=0.35 l=30  ; 300 kohm body in all, 3 uA at 1.8 V
+XRTOP2 top1 top2 vss sky130_fd_pr__res_high_po w=0.35 l=30
+XRTOP3 top2 top3 vss sky130_fd_pr__res_high_po w=0.35 l=30
+XRTOP4 top3 top4 vss sky130_fd_pr__res_high_po w=0.35 l=30
+XRTOP5 top4 top5 vss sky130_fd_pr__res_high_po w=0.35 l=30
+XRTOP6 top5 top6 vss sky130_fd_pr__res_high_po w=0.35 l=30
+XRTOP7 top6 top7 vss sky130_fd_pr__res_high_po w=0.35 l=30
+XRTOP8 top7 top8 vss sky130_fd_pr__res_high_po w=0.35 l=30
+XRTOP9 top8 top9 vss sky130_fd_pr__res_high_po w=0.35 l=30
+XRTOP10 top9 vcm vss sky130_fd_pr__res_high_po w=0.35 l=30
+XRBOT1 vcm bottom1 vss sky130_fd_pr__res_high_po w=0.35 l=30  ; matched to XRTOP, vcm = vdd/2
+XRBOT2 bottom1 bottom2 vss sky130_fd_pr__res_high_po w=0.35 l=30
+XRBOT3 bottom2 bottom3 vss sky130_fd_pr__res_high_po w=0.35 l=30
+XRBOT4 bottom3 bottom4 vss sky130_fd_pr__res_high_po w=0.35 l=30
+XRBOT5 bottom4 bottom5 vss sky130_fd_pr__res_high_po w=0.35 l=30
+XRBOT6 bottom5 bottom6 vss sky130_fd_pr__res_high_po w=0.35 l=30
+XRBOT7 bottom6 bottom7 vss sky130_fd_pr__res_high_po w=0.35 l=30
+XRBOT8 bottom7 bottom8 vss sky130_fd_pr__res_high_po w=0.35 l=30
+XRBOT9 bottom8 bottom9 vss sky130_fd_pr__res_high_po w=0.35 l=30
+XRBOT10 bottom9 vss vss sky130_fd_pr__res_high_po w=0.35 l=30
 XCVCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  ; 0.81 pF, 1.3 MHz with the divider's 150 kohm
 .ends

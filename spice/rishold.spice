@@ -19,19 +19,20 @@ Xcore sump sumn outp outn outn outp vcm ph phb dph dphb test_out_en nbias ncas p
 Xdrv reset ph phb dph dphb vdd vss switch_driver
 
 * WIRE LOAD
-* estimated for a floorplan of about 300 by 200 um, until the channel is drawn
-Cw_outp outp vss 60f
-Cw_outn outn vss 60f
-Cw_xinp xinp vss 30f
-Cw_xinn xinn vss 30f
-Cw_sump sump vss 20f
-Cw_sumn sumn vss 20f
-Cw_vcm vcm vss 20f
-Cw_nbias nbias vss 20f
-Cw_ncas ncas vss 20f
-Cw_pbias pbias vss 20f
-Cw_ph ph vss 15f
-Cw_phb phb vss 15f
-Cw_dph dph vss 10f
-Cw_dphb dphb vss 10f
+* Channel routes between the drawn leaves, from the floorplan in the README: the half perimeter
+* of each net's labelled ports at 0.1 fF/um (scripts/floorplan.py, values copied by hand)
+Cw_outp outp vss 44f
+Cw_outn outn vss 51f
+Cw_xinp xinp vss 37f
+Cw_xinn xinn vss 45f
+Cw_sump sump vss 6f
+Cw_sumn sumn vss 6f
+Cw_vcm vcm vss 18f
+Cw_nbias nbias vss 9f
+Cw_ncas ncas vss 11f
+Cw_pbias pbias vss 25f
+Cw_ph ph vss 5f
+Cw_phb phb vss 13f
+Cw_dph dph vss 5f
+Cw_dphb dphb vss 13f
 .ends

@@ -5,8 +5,8 @@ Xtest test_a vss vss vdd vdd test sky130_fd_sc_hd__buf_2
 Xtest_out_en test_out_en_a vss vss vdd vdd test_out_en sky130_fd_sc_hd__buf_2
 
 * WIRE LOAD
-* estimated until the channel is drawn, about 300 um of route to each block
-Creset reset vss 45f
-Ctest test vss 45f
-Ctest_out_en test_out_en vss 45f
+* channel routes from the floorplan in the README (scripts/floorplan.py, values copied by hand)
+Creset reset vss 3f
+Ctest test vss 36f
+Ctest_out_en test_out_en vss 46f
 .ends

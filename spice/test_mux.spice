@@ -29,17 +29,4 @@ XNOP outp en test_outp vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.
 XPOP outp enb test_outp vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5  ; carries 0.9 V at ss_cold, where the NMOS is near off
 XNON outn en test_outn vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38  ; as XNOP
 XPON outn enb test_outn vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5  ; as XPOP
-
-* WIRE LOAD
-* estimated until the block is drawn
-Cinp inp vss 50f
-Cinn inn vss 50f
-Ctestinp test_inp vss 50f
-Ctestinn test_inn vss 50f
-Ctestoutp test_outp vss 50f
-Ctestoutn test_outn vss 50f
-Ctestb testb vss 20f
-Ctestbuf testbuf vss 20f
-Cen en vss 20f
-Cenb enb vss 20f
 .ends

@@ -319,6 +319,6 @@ def test_compose_puts_the_netlist_in_place_of_the_cells(tmp_path):
     text = path.read_text().splitlines()
     assert text[1:3] == [".include /h.spice", ".include /n.spice"]
     assert not any("../spice/" in line for line in text)
-    assert any("alter @b.xdut.xhp.xrf" in line for line in text)
+    assert any("alterparam rf_dt" in line for line in text)
     with pytest.raises(decks.SimulationError):
         decks.compose("model_hp.sp", tmp_path, "/h.spice", "/n.spice", params={"absent": 1})
