@@ -39,7 +39,30 @@ Cload_n outn 0 7p
 
 .control
 set num_threads=1
+
+* BRANCH CHECK
+* Newton, gmin and source stepping can all miss the released point from these guesses (ss_hot,
+* with the divider's ten segments a side), and ngspice's transient fallback then left the outputs
+* 70 mV under vcm with a gain of nine. The outputs must lie within 50 mV of vcm; source stepping
+* alone and then a 100 us transient operating point are tried in turn.
 op
+let branch_off = abs((v(outp) + v(outn)) / 2 - v(vcm))
+if branch_off gt 0.05
+  echo "operating point off its branch by $&branch_off V, trying source stepping"
+  option gminsteps=0
+  op
+  let branch_off = abs((v(outp) + v(outn)) / 2 - v(vcm))
+end
+if branch_off gt 0.05
+  echo "operating point off its branch by $&branch_off V, trying a transient operating point"
+  optran 0 0 0 100n 100u 0
+  op
+  let branch_off = abs((v(outp) + v(outn)) / 2 - v(vcm))
+end
+if branch_off gt 0.05
+  echo "error: no operating point on the released branch, off by $&branch_off V"
+  quit 1
+end
 let vocm_v = (v(outp) + v(outn)) / 2
 let vid_mv = 1e3 * (v(sump) - v(sumn))
 print vocm_v vid_mv
