@@ -9,18 +9,18 @@ from draw import (BUILD, CLEARANCE, COLUMN, COLUMN_PITCH, LABEL, MET1, MET2, MET
 # DEVICE KINDS
 # name: (kit device, w, l, fingers)
 MOS = {
-    "n1": ("nfet_01v8", 0.5, 0.15, 1),  # XN1
+    "n1": ("nfet_01v8", 0.62, 0.15, 1),  # XN1
     "pass_n": ("nfet_01v8", 0.6, 0.15, 1),  # XNT
     "ph_n": ("nfet_01v8", 1.4, 0.15, 1),  # XNPH
     "dph_n": ("nfet_01v8", 1, 0.15, 1),  # XNDPH
     "phb_n": ("nfet_01v8", 1.8, 0.15, 1),  # XNPHB
     "dphb_n": ("nfet_01v8", 0.8, 0.15, 1),  # XNDPHB
-    "p1": ("pfet_01v8", 2.5, 0.15, 1),  # XP1
+    "p1": ("pfet_01v8", 3.12, 0.15, 1),  # XP1
     "pass_p": ("pfet_01v8", 1.2, 0.15, 1),  # XPT
     "ph_p": ("pfet_01v8", 4.2, 0.15, 1),  # XPPH
-    "dph_p": ("pfet_01v8", 3, 0.15, 1),  # XPDPH
+    "dph_p": ("pfet_01v8", 4.69, 0.15, 1),  # XPDPH
     "phb_p": ("pfet_01v8", 5.4, 0.15, 1),  # XPPHB
-    "dphb_p": ("pfet_01v8", 2.8, 0.15, 1),  # XPDPHB
+    "dphb_p": ("pfet_01v8", 3.5, 0.15, 1),  # XPDPHB
 }
 
 # STAGES

@@ -166,9 +166,9 @@ def model_figures(folder, header, netlist, temperature):
     close_delay, open_delay = timing(folder, header, netlist)
     passive = network(folder, header, netlist)
     amplifier = ota(folder, header, netlist)
-    # The fit starts from the blocks' own figures, and the rest from 5 pF, 12 V/us, 1.7 V and
-    # 5 MHz, near what it found at tt on the first OTA, because from far off it can stop in a
-    # false minimum. The input resistance starts at its lower bound.
+    # The fit starts from the blocks' own figures, and the rest from 12 V/us, 1.7 V and 5 MHz,
+    # near what it found at tt on the first OTA, because from far off it can stop in a false
+    # minimum. Cx starts from each of fit.CX_STARTS, and the input resistance at its lower bound.
     first = model.Loop(cin=passive["cin_f"], cf=passive["cf_f"], cx=5e-12, rf=passive["rf_ohm"],
                        r_reset=amplifier["r_reset_ohm"], gbw=amplifier["gbw_hz"], slew=12e6,
                        swing=1.7, output_pole=5e6)

@@ -65,6 +65,10 @@ def offset_and_injection(time, vdiff, release, tau, settle=0.4e-6, hold=0.5e-6, 
 
 # SETTLING
 
+# The settling fit has more than one minimum in Cx, so it starts from several. From one start at
+# 5 pF it stopped at 3.6 pF on one extracted sample at ff_hot and put the residual of a 0.5 us
+# reset 22% under the transistors'; from 1 pF the same run ended lower in cost and within 9%.
+CX_STARTS = (1e-12, 3e-12, 5e-12)
 FITTED = ("cx", "r_reset", "gbw", "slew", "swing", "output_pole", "r_in")
 SCALE = {"cx": 1e-12, "r_reset": 1e4, "gbw": 1e7, "slew": 1e7, "swing": 1.0, "output_pole": 1e7,
          "r_in": 1e3}
@@ -88,14 +92,15 @@ def release_output(loop, time, output, summing):
 
 
 def fit_settling(loop, time, vdiff, vsum, step, step_start, step_edge, window, sample,
-                 start, stop, points=600):
+                 start, stop, points=600, cx_starts=CX_STARTS):
     """Loop parameters that make the model follow a block run through the step and the release.
 
     The run starts released from a known state at start. A first pass fits the output and the
     summing node over the whole run. A second adds, with relative weights because they decide
     the residual, the output that a release would leave (release_output) over the last part of
     reset, and the output after the release. Cin, Cf and Rf stay as measured; the others are
-    fitted, starting from loop's.
+    fitted, starting from loop's with Cx at each of cx_starts in turn, and the fit whose second
+    pass ends with the lowest cost is kept.
     """
     grid = np.linspace(start, stop, points)
     output = np.interp(grid, time, vdiff)
@@ -126,17 +131,23 @@ def fit_settling(loop, time, vdiff, vsum, step, step_start, step_edge, window, s
             (out - output)[released] / (0.02 * np.abs(output[released]) + 0.2e-3)])
 
     # the large-signal trajectory first, then the tail and the release with their weights
-    vector = np.array([getattr(loop, name) / SCALE[name] for name in FITTED])
     lower = np.array([LOWER[name] / SCALE[name] for name in FITTED])
     upper = np.array([UPPER[name] / SCALE[name] for name in FITTED])
-    vector = np.clip(vector, lower, upper)
-    for weighted in (False, True):
-        result = least_squares(residuals, vector, args=(weighted,), bounds=(lower, upper),
-                               diff_step=0.01, x_scale="jac", max_nfev=100)
-        if result.status < 0:
-            raise FitError(f"settling fit: {result.message}")
-        vector = result.x
-    fitted = trial(result.x)
+    if not cx_starts:
+        raise FitError("settling fit: no starting Cx")
+    best = None
+    for cx in cx_starts:
+        vector = np.array([(cx if name == "cx" else getattr(loop, name)) / SCALE[name] for name in FITTED])
+        vector = np.clip(vector, lower, upper)
+        for weighted in (False, True):
+            result = least_squares(residuals, vector, args=(weighted,), bounds=(lower, upper),
+                                   diff_step=0.01, x_scale="jac", max_nfev=100)
+            if result.status < 0:
+                raise FitError(f"settling fit: {result.message}")
+            vector = result.x
+        if best is None or result.cost < best.cost:
+            best = result
+    fitted = trial(best.x)
     out, _ = model.simulate(fitted, grid, step, step_start, step_edge, [window],
                             offset=sample.offset, kicks=kicks, initial=initial)
     return fitted, float(np.sqrt(np.mean((out - output) ** 2)))

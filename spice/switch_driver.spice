@@ -3,8 +3,8 @@
 * n1 is reset inverted and n2 is reset passed through an always-on gate, so both phases leave
 * this stage with one delay. No keeper joins them, because a latch here fought the kit buffer
 * and held its wrong state at sf and 1.62 V.
-XN1 n1 reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; 450 uA/um at 1.8 V
-XP1 n1 reset vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; 150 uA/um, wide so n1 rises with n2 falling
+XN1 n1 reset vss vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82  ; 450 uA/um at 1.8 V, widened with XP1
+XP1 n1 reset vdd vdd sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048 pd=6.82 ps=6.82  ; n1 rises with n2 falling on the drawn wire
 XNT reset vdd n2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; delay matched to XN1/XP1
 XPT reset vss n2 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  ; twice XNT, as the inverters
 
@@ -17,9 +17,11 @@ XNPHB phb n2 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4
 XPPHB phb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38  ; phb rises in 75 ps at tt
 
 * DUMMY PHASES
-* dph follows phb and dphb follows ph, each with half the gate load of its main phase
+* dph follows phb and dphb follows ph, each with half the gate load of its main phase but the same
+* wire. Their PMOS are sized on the extraction so that every dummy edge at release lands within
+* 25 ps of its main edge at the five corners.
 XNDPH dph n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; dph loads half the gate of ph
-XPDPH dph n2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; dph rises with ph falling
+XPDPH dph n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.69 l=0.15 ad=1.3601 as=1.3601 pd=9.96 ps=9.96  ; dph rises with ph falling
 XNDPHB dphb n1 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18  ; dphb falls with phb rising
-XPDPHB dphb n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  ; 3.5x XNDPHB
+XPDPHB dphb n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  ; dphb rises with phb falling
 .ends

@@ -223,6 +223,38 @@ def test_fit_settling_recovers_gbw_reset_path_and_input_resistance():
     assert rms < 5e-3
 
 
+def _fit_with_costs(monkeypatch, costs, starts):
+    """fit_settling with least_squares replaced: each start ends at its own Cx and cost."""
+    class Result:
+        status = 1
+
+    def fake(function, vector, args, **options):
+        result = Result()
+        result.x = np.array(vector, dtype=float)
+        result.cost = costs[round(vector[0] * fit.SCALE["cx"] * 1e12)] if args[0] else 1.0
+        return result
+
+    monkeypatch.setattr(fit, "least_squares", fake)
+    loop = model.Loop(cin=50e-12, cf=5e-12, cx=2e-12, rf=10e6, r_reset=40e3, gbw=25e6,
+                      slew=12e6, swing=1.7, output_pole=5e6, r_in=300.0)
+    window = model.Window(1.14e-6, 1.765e-6)
+    time = np.linspace(0.95e-6, 3.2e-6, 400)
+    out, summed = model.simulate(loop, time, 0.3, 1e-6, 100e-9, [window])
+    fitted, _ = fit.fit_settling(loop, time, out, summed, 0.3, 1e-6, 100e-9, window,
+                                 model.Sample(0.0, 0.0), 0.95e-6, 3.15e-6, points=100, cx_starts=starts)
+    return fitted.cx
+
+
+def test_fit_settling_keeps_the_start_with_the_lowest_cost(monkeypatch):
+    costs = {1: 7.0, 3: 2.0, 5: 9.0}
+    assert _fit_with_costs(monkeypatch, costs, (1e-12, 3e-12, 5e-12)) == pytest.approx(3e-12)
+    assert _fit_with_costs(monkeypatch, costs, (5e-12, 3e-12, 1e-12)) == pytest.approx(3e-12)
+    costs = {1: 2.0, 3: 7.0, 5: 9.0}
+    assert _fit_with_costs(monkeypatch, costs, (5e-12, 3e-12, 1e-12)) == pytest.approx(1e-12)
+    with pytest.raises(fit.FitError):
+        _fit_with_costs(monkeypatch, costs, ())
+
+
 def test_release_output_takes_the_lag_off_the_charge():
     loop = model.Loop(cin=50e-12, cf=5e-12, cx=5e-12, rf=10e6, r_reset=40e3, gbw=25e6,
                       slew=12e6, swing=1.7, output_pole=5e6, r_in=200.0)
