@@ -77,23 +77,29 @@ Vmeter_sum meter_sum 0 {vdd / 2 - 0.5m}
 * loop's nodes start at the output common mode.
 .nodeset v(outp)={vdd / 2} v(outn)={vdd / 2} v(outp_ota)={vdd / 2} v(outn_ota)={vdd / 2}
 + v(sump)={vdd / 2} v(sumn)={vdd / 2}
++ v(xhp.rfp1)={vdd / 2} v(xhp.rfp2)={vdd / 2} v(xhp.rfp3)={vdd / 2} v(xhp.rfp4)={vdd / 2}
++ v(xhp.rfp5)={vdd / 2} v(xhp.rfp6)={vdd / 2} v(xhp.rfp7)={vdd / 2} v(xhp.rfp8)={vdd / 2}
++ v(xhp.rfp9)={vdd / 2} v(xhp.rfp10)={vdd / 2} v(xhp.rfp11)={vdd / 2}
++ v(xhp.rfn1)={vdd / 2} v(xhp.rfn2)={vdd / 2} v(xhp.rfn3)={vdd / 2} v(xhp.rfn4)={vdd / 2}
++ v(xhp.rfn5)={vdd / 2} v(xhp.rfn6)={vdd / 2} v(xhp.rfn7)={vdd / 2} v(xhp.rfn8)={vdd / 2}
++ v(xhp.rfn9)={vdd / 2} v(xhp.rfn10)={vdd / 2} v(xhp.rfn11)={vdd / 2}
 
 * WIRE LOAD
-* estimated as in the channel's netlists, until the channel is drawn
-Cw_ph ph 0 15f
-Cw_phb phb 0 15f
-Cw_dph dph 0 10f
-Cw_dphb dphb 0 10f
-Cw_outp outp 0 60f
-Cw_outn outn 0 60f
-Cw_xinp xinp 0 30f
-Cw_xinn xinn 0 30f
-Cw_sump sump 0 20f
-Cw_sumn sumn 0 20f
-Cw_vcm vcm 0 20f
-Cw_nbias nbias 0 20f
-Cw_ncas ncas 0 20f
-Cw_pbias pbias 0 20f
+* the channel's routes, as spice/rishold.spice has them
+Cw_ph ph 0 5f
+Cw_phb phb 0 13f
+Cw_dph dph 0 5f
+Cw_dphb dphb 0 13f
+Cw_outp outp 0 44f
+Cw_outn outn 0 51f
+Cw_xinp xinp 0 37f
+Cw_xinn xinn 0 45f
+Cw_sump sump 0 6f
+Cw_sumn sumn 0 6f
+Cw_vcm vcm 0 18f
+Cw_nbias nbias 0 9f
+Cw_ncas ncas 0 11f
+Cw_pbias pbias 0 25f
 
 .control
 set num_threads=1
@@ -126,11 +132,21 @@ foreach state 1 2 3 4 5
 
   * OPERATING POINT
   * A wrong or dead operating point would give margins of a circuit that does not exist. Where
-  * the first point is off its branch, a transient operating point and then source stepping are
-  * tried, with the limits of benches/op_start.spice.
+  * the first point is off its branch, a gmin of 0.1 nS, a transient operating point and then
+  * source stepping are tried in turn, with the limits of benches/op_start.spice. In the released
+  * states Newton can put the summing nodes on res_xhigh_po's false branch (2.5 V at ss_hot), and
+  * 100 us of transient cannot charge them through Rf, so the larger gmin comes first. It adds
+  * 0.1 nS to every node, about 1 mV on the summing nodes through Rf, and it stays set, as the
+  * other options do, so that the ac analyses solve the same point again.
   op
   let vocm = (v(outp) + v(outn)) / 2
   let op_off = max(abs(vocm - v(vcm)), max(abs(v(sump) - vocm), abs(v(sumn) - vocm)) / 4)
+  if op_off gt 0.05
+    option gmin=1e-10
+    op
+    let vocm = (v(outp) + v(outn)) / 2
+    let op_off = max(abs(vocm - v(vcm)), max(abs(v(sump) - vocm), abs(v(sumn) - vocm)) / 4)
+  end
   if op_off gt 0.05
     optran 0 0 0 100n 100u 0
     op
