@@ -2,7 +2,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all packages gmid rtl seq-bench seq-flow model-records layout plot test signoff check step headroom crossed \
+.PHONY: all packages gmid rtl seq-bench seq-flow model-records layout floorplan plot test signoff check step headroom crossed \
   montecarlo arrival dips clean
 
 all: packages gmid rtl layout
@@ -64,6 +64,11 @@ layout: $(addprefix layout-,$(LAYOUT_CELLS))
 
 layout-%: | $(PACKAGES_STAMP)
 	$(PYTHON) layout/$*.py $(BUILD)/gds/$*.gds
+
+# FLOORPLAN
+# the drawn leaves placed as the channel's wire loads assume, with each net's route estimate
+floorplan: layout
+	$(PYTHON) scripts/floorplan.py --png doc/floorplan.png
 
 plot: layout
 	@for cell in $(LAYOUT_CELLS); do \

@@ -560,3 +560,71 @@ their own runs. "Schematic op" means a scratch operating-point deck on the schem
        at ff_hot without it.
      - Open for the swing at the points listed (signoff/pending); closed for the level
 
+
+Review of the drawn channel
+---------------------------
+
+R25 and R28 came from a reading of the work order for drawing hp_network, test_mux,
+switch_driver and bias. Their figures are from ``.ci/run`` on a clean clone of bd131ab with an
+empty HOME, which ran ``signoff run`` on all six configurations in signoff/ (SIGNOFF PASS on each),
+unless another run is named. That run took 3939 s of CPU time and 609 s of wall time on one
+8-core machine, against 1434 s and 220 s for 66212db with only the core drawn, so it no longer
+stays within R29's half of 707c434 (2703 s): every channel bench's time point costs 2.5 to 3
+times more with the five leaves extracted, at about the same count of points, and the model's
+fit now starts from three values of Cx (Design failures, drawing the other leaves). On two cores of a machine 2.5 times slower that is about 82
+minutes against CI's 120.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 26 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with figure
+     - Status
+   * - R25
+     - Every deck set Rf's temperature coefficients with ``alter @b.xdut.xhp.xrf...``, which an
+       extracted hp_network renumbers, so every channel run would be voided; dropping the alters
+       would leave Rf about 15% high at 85 C and lf_corner at ff_hot about 0.6 kHz low, a pass
+       not earned. The Rf fault patched only the schematic.
+     - Serious
+     - benches/rf_temperature.spice defines the kit's sheet-resistance parameter of
+       res_xhigh_po again, as the corner's value times 1 + tc1 (T - 25) + tc2 (T - 25)^2 with the
+       model card's tc1 and tc2, and keeps the kit's process term, so that the later definition
+       is the one ngspice takes. It names no instance and no copy of the kit's models. The corner's
+       value comes from the p-well's sheet resistance of the same res corner file, which has no
+       random term, and the run's temperature from the control block (``alterparam rf_dt``, then
+       ``reset`` before the deck's first analysis), because a parameter that names temper stays
+       an expression that the kit's subcircuit call cannot take. The stability and noise decks
+       include the same file in place of their own alters. The Rf fault now patches
+       layout/hp_network.py and the schematic together and is built with ``make layout``.
+     - Before any drawing, ``signoff sim ... ac --corner ff_hot,ss_cold`` on the schematic read
+       lf_corner 4.0445 and 1.7485 kHz with the alters (66212db) and with the new file (4c183ed),
+       the figures of the CI run of 66212db; a one-resistor deck at res low and high and at -40,
+       27 and 85 C read the same Rf to seven digits both ways, and the step bench at ff_hot gave
+       the same release times and residuals to 0.05%. On the extracted channel lf_corner is
+       3.87 kHz at ff_hot (the extracted MIM units read 4% high), and the re-planted fault read
+       14.2 to 23.0 kHz at the six corners, caught by lf_corner.
+     - Closed
+   * - R28
+     - A C-only extraction changes a DC figure only through w and l, which LVS already holds, so
+       a leaf's row on a gate's resistance, vcm's DC value or Rf's value would read the same
+       whatever was drawn.
+     - Moderate
+     - Each leaf's row is on a figure that its wiring moves, read with every port held or loaded
+       as its neighbours load it: for hp_network the gain and the feedback factor from the
+       summing nodes' currents at 1 MHz, and the coupling from one side's input to the other's
+       summing node; for test_mux the capacitance that each output sees from the off test-out
+       gates; for switch_driver the skew between a main phase and its dummy at release, with the
+       reset switches' gates and the channel's route as load; for bias the settling of vcm and
+       nbias after a 0.18 V supply step. Each limit was set from the channel's budget before the
+       extracted figure was seen.
+     - Schematic against extracted, worst corner: hp_gain 10.015 against 10.018 (9.9 to 10.1),
+       hp_feedback_factor 0.0908 against 0.0903 (at least 0.0901), hp_coupling 0 against
+       0.012 fF (at most 10 fF); test_out_off_cap 121 against 201 fF (at most 500 fF);
+       bias_settling 1.13 against 1.19 us (at most 2 us); phase_skew 21.8 ps extracted (at most
+       25 ps), which the first three drawings missed (83, 60 and 40.7 ps) and the driver's
+       resizing on the extraction met.
+     - Closed

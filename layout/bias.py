@@ -3,9 +3,9 @@ from pathlib import Path
 
 import gdstk
 
-from draw import (BUILD, CLEARANCE, COLUMN, COLUMN_PITCH, DEVICE_GAP, LABEL, LEFT_MARGIN, LI, LICON, MCON, MET1,
-                  MET2, MET3, MET4, NPC, NWELL, POLY, POLY_RESISTOR, PSDM, RING, RPM, STUB, TRACK, TRACK_PITCH, Row,
-                  centred, generate, mim, place_mos, rect, tap_contact, tap_strip, via1, via2, via3)
+from draw import (BUILD, CLEARANCE, COLUMN, COLUMN_PITCH, DEVICE_GAP, LABEL, LEFT_MARGIN, MET1, MET2, MET3, MET4,
+                  NWELL, RING, RPM, STUB, TRACK, TRACK_PITCH, Row, generate, mim, place_mos, rect, tap_contact,
+                  tap_strip, via1, via2, via3, wide_resistor)
 
 # DEVICE KINDS
 # name: (kit device, w per finger, l, fingers)
@@ -28,30 +28,6 @@ FILTER_GAP = 3.0  # XRF's implant to the divider's
 PORTS = "iref vcm nbias ncas pbias vdd vss".split()
 # vss nearest the cell, so that the capacitors' bottom plates reach it in met3 without crossing a column
 BUS = ["vss", "vcm", "nbias", "iref", "ncas", "pbias", "vdd"]
-
-
-def wide_resistor(cell, x, y, length):
-    """res_high_po of w 1, which no kit procedure draws, with the layers of the kit's 0.69 um segments and
-    a slotted contact at each head. Returns the bottom and top met1 pads."""
-    half, head = 0.5, 2.08
-    top = y + length + 2 * head
-    rect(cell, POLY, x - half, y, x + half, top)
-    rect(cell, POLY_RESISTOR, x - half, y + head, x + half, top - head)
-    rect(cell, NPC, x - half - 0.095, y - 0.095, x + half + 0.095, top + 0.095)
-    rect(cell, PSDM, x - half - 0.11, y - 0.11, x + half + 0.11, top + 0.11)
-    rect(cell, RPM, x - half - 0.29, y - 0.2, x + half + 0.29, top + 0.2)
-    pads = []
-    for body_edge, sign in ((y + head, -1), (top - head, 1)):
-        far = body_edge + sign * head
-        rect(cell, LICON, x - 0.095, body_edge, x + 0.095, body_edge + sign * 2.0)
-        rect(cell, LI, x - half, body_edge - sign * 0.08, x + half, far)
-        for n in range(6):
-            for dx in (-0.18, 0.18):
-                centred(cell, MCON, x + dx, body_edge + sign * (0.095 + n * 0.36), 0.17, 0.17)
-        pad = (x - 0.45, min(body_edge - sign * 0.055, far - sign * 0.03), x + 0.45, max(body_edge - sign * 0.055, far - sign * 0.03))
-        rect(cell, MET1, *pad)
-        pads.append(pad)
-    return pads
 
 
 def resistor_row(kinds, top):

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import gdstk
 
-from draw import (BUILD, CLEARANCE, COLUMN, COLUMN_PITCH, LABEL, MET1, MET2, MET3, MET4, NWELL, RING,
-                  STUB, TRACK, TRACK_PITCH, Row, generate, mim, place_row, rect, tap_contact, tap_strip, via1, via2, via3)
+from draw import (BUILD, COLUMN, COLUMN_PITCH, LABEL, MET2, MET3, MET4, NWELL, TRACK, Row, Stack, generate, mim,
+                  place_row, rect, tie_rings, via2, via3)
 
 # DEVICE KINDS
 # name: (kit device, w per finger, l, fingers)
@@ -197,96 +197,16 @@ def build(path):
     for row in rows:
         place_row(row, kinds, top)
     width = max(row.right for row in rows)
-    for row in rows:
-        if row.ring:
-            row.right = width
-            supply = "vdd" if row.ring[0] == "n" else "vss"
-            if not row.ring.endswith("high"):
-                row.down.append((supply, 1.0, None))
-            if not row.ring.endswith("low"):
-                row.up.append((supply, 1.0, None))
+    tie_rings(rows, width)
 
-    tracks = {}  # net: [(y, x_from, x_to)]
-
-    def channel(y, below, below_base, above, cap_stubs=()):
-        """Tracks for the terminals of the row below, then for those of the row above; returns the channel's top."""
-        y_track = y + 0.8
-        lower = list(dict.fromkeys(net for net, *_ in below))
-        upper = list(dict.fromkeys([*(net for net, *_ in above), *(net for net, _ in cap_stubs)]))
-        where = {}
-        for n, net in enumerate(lower):
-            where["low", net] = y_track + n * TRACK_PITCH
-        y_track += len(lower) * TRACK_PITCH + (0.3 if lower else 0)
-        for n, net in enumerate(upper):
-            where["high", net] = y_track + n * TRACK_PITCH
-        top_y = y_track + len(upper) * TRACK_PITCH + 0.5
-        spans = {}
-        for net, x, rel in below:
-            yt = where["low", net]
-            y_from = below_base + rel if rel is not None else below_ring_top[0]
-            rect(top, MET1, x - STUB / 2, y_from, x + STUB / 2, yt)
-            via1(top, x, yt)
-            spans.setdefault(("low", net), []).append(x)
-        pending.clear()
-        for net, x, rel in above:
-            pending.append((net, x, rel, where["high", net]))
-            spans.setdefault(("high", net), []).append(x)
-        for net, x in cap_stubs:
-            yt = where["high", net]
-            pending.append((net, x, "met3", yt))
-            spans.setdefault(("high", net), []).append(x)
-        for (group, net), xs in spans.items():
-            yt = where[group, net]
-            tracks.setdefault(net, []).append((yt, min(xs), max(xs)))
-        return top_y
-
-    pending = []
-    below_ring_top = [0.0]
-
-    def finish_above(base, ring_bottom):
-        for net, x, rel, yt in pending:
-            if rel == "met3":
-                continue
-            y_from = base + rel if rel is not None else ring_bottom
-            rect(top, MET1, x - STUB / 2, yt, x + STUB / 2, y_from)
-            via1(top, x, yt)
-
-    y = 0.0
-    previous, previous_base = None, 0.0
-    ring_start = {}
-    for row in rows:
-        y = channel(y, previous.up if previous else [], previous_base, row.down)
-        ring_bottom = None
-        if row.ring and not row.ring.endswith("high"):
-            ring_bottom = y + RING / 2
-            base = y + RING + CLEARANCE - row.low
-            ring_start[row.ring[0]] = y
-            tap_strip(top, 0.0, y, width, y + RING, row.ring[0] == "n")
-            tap_contact(top, 1.0, ring_bottom)
-        else:
-            base = y + CLEARANCE - row.low
-        finish_above(base, ring_bottom)
-        for shape in row.shapes:
-            shape(base)
-        y = base + row.high + CLEARANCE
-        if row.ring and not row.ring.endswith("low"):
-            well_tap = row.ring[0] == "n"
-            tap_strip(top, 0.0, y, width, y + RING, well_tap)
-            tap_contact(top, 1.0, y + RING / 2)
-            start = ring_start[row.ring[0]]
-            tap_strip(top, 0.0, start + RING, RING, y, well_tap)
-            tap_strip(top, width - RING, start + RING, width, y, well_tap)
-            below_ring_top[0] = y + RING / 2
-            if well_tap:
-                ring_start.setdefault("well_bottom", start)
-                ring_start["well_top"] = y + RING
-            y += RING
-        previous, previous_base = row, base
+    stack = Stack(top, width)
+    y, previous, previous_base = stack.rows(rows)
+    tracks, pending, ring_start = stack.tracks, stack.pending, stack.ring_start
 
     # capacitors above the last channel
     block_x = 0.0
     stubs = cap_block(gdstk.Cell("stubs"), block_x, 0.0)
-    y = channel(y, previous.up, previous_base, [], cap_stubs=stubs)
+    y = stack.channel(y, previous.up, previous_base, [], stubs=stubs)
     block_y = y + 0.5 + FEED
     cap_block(top, block_x, block_y)
     for net, x, rel, yt in pending:

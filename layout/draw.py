@@ -173,10 +173,11 @@ def mim(cell, x0, y0, side):
 ZERO_WIDTH, ZERO_LENGTH = 1.0, 5.4
 
 
-def zero_resistor(cell, x, y):
-    """res_high_po of w 1, which no kit procedure draws; the layers follow the 0.69 um generator's."""
+def wide_resistor(cell, x, y, length=ZERO_LENGTH):
+    """res_high_po of w 1, which no kit procedure draws; the layers follow the 0.69 um generator's.
+    Returns the bottom and top met1 pads."""
     half, end = ZERO_WIDTH / 2, 2.08
-    top = y + ZERO_LENGTH + 2 * end
+    top = y + length + 2 * end
     rect(cell, POLY, x - half, y, x + half, top)
     rect(cell, POLY_RESISTOR, x - half, y + end, x + half, top - end)
     rect(cell, NPC, x - half - 0.095, y - 0.095, x + half + 0.095, top + 0.095)
@@ -227,7 +228,7 @@ def place_resistors(row, kinds, x, chains, top):
         if chain[0] == "zero":
             _, bottom_net, top_net = chain
             cx = x + 0.8
-            row.shapes.append(lambda y, cx=cx: zero_resistor(top, cx, y))
+            row.shapes.append(lambda y, cx=cx: wide_resistor(top, cx, y))
             row.down.append((bottom_net, cx, 0.5))
             row.up.append((top_net, cx, ZERO_LENGTH + 2 * 2.08 - 0.5))
             row.high = max(row.high, ZERO_LENGTH + 4.16 + 0.2)
@@ -260,6 +261,18 @@ def place_resistors(row, kinds, x, chains, top):
 LEFT_MARGIN = 2.5
 
 
+def tie_rings(rows, width):
+    """Stretch each ringed row to the full width and give its ring's bottom and top a terminal."""
+    for row in rows:
+        if row.ring:
+            row.right = width
+            supply = "vdd" if row.ring[0] == "n" else "vss"
+            if not row.ring.endswith("high"):
+                row.down.append((supply, 1.0, None))
+            if not row.ring.endswith("low"):
+                row.up.append((supply, 1.0, None))
+
+
 def place_row(row, kinds, top):
     x = LEFT_MARGIN
     if row.entries[0] == "resistors":
@@ -271,3 +284,90 @@ def place_row(row, kinds, top):
                 continue
             x = place_mos(row, kinds, x, *entry, top) + DEVICE_GAP
     row.right = x + 1.5
+
+
+# STACKING
+class Stack:
+    """Rows stacked bottom up, each ringed or not, with a met2 channel between each pair: a track a
+    net for the row below, then a track a net for the row above, joined to their terminals by met1
+    stubs. tracks keeps every net's (y, x_from, x_to) for the bus that joins them."""
+
+    def __init__(self, top, width, nearest=()):
+        self.top, self.width, self.nearest = top, width, nearest
+        self.tracks = {}
+        self.pending = []
+        self.below_ring_top = 0.0
+        self.ring_start = {}
+
+    def channel(self, y, below, below_base, above, stubs=()):
+        """Tracks for the terminals of the row below, then for those of the row above and any met3 stubs
+        (net, x) that come down from above; returns the channel's top."""
+        y_track = y + 0.8
+        lower = sorted(dict.fromkeys(net for net, *_ in below), key=lambda net: net not in self.nearest)
+        upper = list(dict.fromkeys([*(net for net, *_ in above), *(net for net, _ in stubs)]))
+        where = {}
+        for n, net in enumerate(lower):
+            where["low", net] = y_track + n * TRACK_PITCH
+        y_track += len(lower) * TRACK_PITCH + (0.3 if lower else 0)
+        for n, net in enumerate(upper):
+            where["high", net] = y_track + n * TRACK_PITCH
+        top_y = y_track + len(upper) * TRACK_PITCH + 0.5
+        spans = {}
+        for net, x, rel in below:
+            yt = where["low", net]
+            y_from = below_base + rel if rel is not None else self.below_ring_top
+            rect(self.top, MET1, x - STUB / 2, y_from, x + STUB / 2, yt)
+            via1(self.top, x, yt)
+            spans.setdefault(("low", net), []).append(x)
+        self.pending.clear()
+        for net, x, rel in above:
+            self.pending.append((net, x, rel, where["high", net]))
+            spans.setdefault(("high", net), []).append(x)
+        for net, x in stubs:
+            self.pending.append((net, x, "met3", where["high", net]))
+            spans.setdefault(("high", net), []).append(x)
+        for (group, net), xs in spans.items():
+            self.tracks.setdefault(net, []).append((where[group, net], min(xs), max(xs)))
+        return top_y
+
+    def finish_above(self, base, ring_bottom):
+        for net, x, rel, yt in self.pending:
+            if rel == "met3":
+                continue
+            y_from = base + rel if rel is not None else ring_bottom
+            rect(self.top, MET1, x - STUB / 2, yt, x + STUB / 2, y_from)
+            via1(self.top, x, yt)
+
+    def rows(self, rows, y=0.0):
+        """Place the rows from y up with their channels and rings; returns the top of the last row's ring
+        and the last row with its base, whose upper terminals the caller's last channel takes."""
+        previous, previous_base = None, 0.0
+        for row in rows:
+            y = self.channel(y, previous.up if previous else [], previous_base, row.down)
+            ring_bottom = None
+            if row.ring and not row.ring.endswith("high"):
+                ring_bottom = y + RING / 2
+                base = y + RING + CLEARANCE - row.low
+                self.ring_start[row.ring[0]] = y
+                tap_strip(self.top, 0.0, y, self.width, y + RING, row.ring[0] == "n")
+                tap_contact(self.top, 1.0, ring_bottom)
+            else:
+                base = y + CLEARANCE - row.low
+            self.finish_above(base, ring_bottom)
+            for shape in row.shapes:
+                shape(base)
+            y = base + row.high + CLEARANCE
+            if row.ring and not row.ring.endswith("low"):
+                well_tap = row.ring[0] == "n"
+                tap_strip(self.top, 0.0, y, self.width, y + RING, well_tap)
+                tap_contact(self.top, 1.0, y + RING / 2)
+                start = self.ring_start[row.ring[0]]
+                tap_strip(self.top, 0.0, start + RING, RING, y, well_tap)
+                tap_strip(self.top, self.width - RING, start + RING, self.width, y, well_tap)
+                self.below_ring_top = y + RING / 2
+                if well_tap:
+                    self.ring_start.setdefault("well_bottom", start)
+                    self.ring_start["well_top"] = y + RING
+                y += RING
+            previous, previous_base = row, base
+        return y, previous, previous_base

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import gdstk
 
-from draw import (BUILD, CLEARANCE, COLUMN, COLUMN_PITCH, DEVICE_GAP, LABEL, MET1, MET2, MET3, NWELL, RING, STUB,
-                  TRACK, TRACK_PITCH, Row, generate, place_mos, rect, tap_contact, tap_strip, via1, via2)
+from draw import (BUILD, COLUMN, COLUMN_PITCH, DEVICE_GAP, LABEL, MET2, MET3, NWELL, RING, TRACK, Row, Stack,
+                  generate, place_mos, rect, tie_rings, via2)
 
 # DEVICE KINDS
 # name: (kit device, w per finger, l, fingers)
@@ -89,82 +89,14 @@ def build(path):
         x = (width - span) / 2
         for kind, nets, gate_net in row.entries:
             x = place_mos(row, kinds, x, kind, nets, gate_net, top) + DEVICE_GAP
-        row.right = width
-        supply = "vdd" if row.ring[0] == "n" else "vss"
-        if not row.ring.endswith("high"):
-            row.down.append((supply, 1.0, None))
-        if not row.ring.endswith("low"):
-            row.up.append((supply, 1.0, None))
+    tie_rings(rows, width)
 
     # CHANNELS
     # one met2 track a net in each channel, the lower row's terminals below the upper row's
-    tracks = {}  # net: [(y, x_from, x_to)]
-    pending = []
-    below_ring_top = [0.0]
-
-    def channel(y, below, below_base, above):
-        y_track = y + 0.8
-        lower = sorted(dict.fromkeys(net for net, *_ in below), key=lambda net: net not in NEAREST)
-        upper = list(dict.fromkeys(net for net, *_ in above))
-        where = {}
-        for n, net in enumerate(lower):
-            where["low", net] = y_track + n * TRACK_PITCH
-        y_track += len(lower) * TRACK_PITCH + (0.3 if lower else 0)
-        for n, net in enumerate(upper):
-            where["high", net] = y_track + n * TRACK_PITCH
-        spans = {}
-        for net, x, rel in below:
-            yt = where["low", net]
-            y_from = below_base + rel if rel is not None else below_ring_top[0]
-            rect(top, MET1, x - STUB / 2, y_from, x + STUB / 2, yt)
-            via1(top, x, yt)
-            spans.setdefault(("low", net), []).append(x)
-        pending.clear()
-        for net, x, rel in above:
-            pending.append((net, x, rel, where["high", net]))
-            spans.setdefault(("high", net), []).append(x)
-        for (group, net), xs in spans.items():
-            tracks.setdefault(net, []).append((where[group, net], min(xs), max(xs)))
-        return y_track + len(upper) * TRACK_PITCH + 0.5
-
-    def finish_above(base, ring_bottom):
-        for net, x, rel, yt in pending:
-            y_from = base + rel if rel is not None else ring_bottom
-            rect(top, MET1, x - STUB / 2, yt, x + STUB / 2, y_from)
-            via1(top, x, yt)
-
-    y = 0.0
-    previous, previous_base = None, 0.0
-    ring_start = {}
-    for row in rows:
-        y = channel(y, previous.up if previous else [], previous_base, row.down)
-        ring_bottom = None
-        if not row.ring.endswith("high"):
-            ring_bottom = y + RING / 2
-            base = y + RING + CLEARANCE - row.low
-            ring_start[row.ring[0]] = y
-            tap_strip(top, 0.0, y, width, y + RING, row.ring[0] == "n")
-            tap_contact(top, 1.0, ring_bottom)
-        else:
-            base = y + CLEARANCE - row.low
-        finish_above(base, ring_bottom)
-        for shape in row.shapes:
-            shape(base)
-        y = base + row.high + CLEARANCE
-        if not row.ring.endswith("low"):
-            well_tap = row.ring[0] == "n"
-            tap_strip(top, 0.0, y, width, y + RING, well_tap)
-            tap_contact(top, 1.0, y + RING / 2)
-            start = ring_start[row.ring[0]]
-            tap_strip(top, 0.0, start + RING, RING, y, well_tap)
-            tap_strip(top, width - RING, start + RING, width, y, well_tap)
-            below_ring_top[0] = y + RING / 2
-            if well_tap:
-                ring_start["well_bottom"] = start
-                ring_start["well_top"] = y + RING
-            y += RING
-        previous, previous_base = row, base
-    y = channel(y, previous.up, previous_base, [])
+    stack = Stack(top, width, nearest=NEAREST)
+    y, previous, previous_base = stack.rows(rows)
+    tracks, ring_start = stack.tracks, stack.ring_start
+    y = stack.channel(y, previous.up, previous_base, [])
     height = y
 
     # nwell over both PMOS rows and their well taps

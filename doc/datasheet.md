@@ -1,6 +1,6 @@
 # Rishold datasheet
 
-Rishold is the receive-baseband offset canceller for the I channel of a mobile UHF RFID reader, in SKY130 with 1.8 V devices. It is a fully differential capacitive-feedback amplifier with a gain of 10 (Cin 50 pF, Cf 5 pF, Rf 11.9 Mohm a side). At CW-on a reset closes a 40 kohm path across each feedback branch, so the self-jammer's DC step of up to 300 mV and the amplifier's offset are stored on the input capacitors. When the reset opens, the settled high-pass corner (1.7 to 4.1 kHz over corners) passes the FM0 backscatter at 40 to 640 kbps and blocks the step. A production tester reaches the channel through an analog test mode.
+Rishold is the receive-baseband offset canceller for the I channel of a mobile UHF RFID reader, in SKY130 with 1.8 V devices. It is a fully differential capacitive-feedback amplifier with a gain of 10 (Cin 50 pF, Cf 5 pF, Rf 11.9 Mohm a side, each Cin and Cf built from 2.5 pF units). At CW-on a reset closes a 40 kohm path across each feedback branch, so the self-jammer's DC step of up to 300 mV and the amplifier's offset are stored on the input capacitors. When the reset opens, the settled high-pass corner (1.7 to 3.9 kHz over corners) passes the FM0 backscatter at 40 to 640 kbps and blocks the step. A production tester reaches the channel through an analog test mode.
 
 ## Ports
 
@@ -31,37 +31,38 @@ Rishold is the receive-baseband offset canceller for the I channel of a mobile U
 
 ## Characteristics
 
-Every figure below is from `.ci/run` on a clean clone of commit 6a16f94 with an empty HOME, which ran `signoff run` on signoff/rishold.toml and signoff/core.toml. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low), sf_cold (sf, 1.62 V, -40 C, res and cap high) and fs_hot (fs, 1.62 V, 85 C, res and cap high). Rows on mismatch samples use the locked fixed seeds. The Source column says what was simulated:
+Every figure below is from `.ci/run` on a clean clone of commit bd131ab with an empty HOME, which ran `signoff run` on every configuration in signoff/. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low), sf_cold (sf, 1.62 V, -40 C, res and cap high) and fs_hot (fs, 1.62 V, 85 C, res and cap high). Rows on mismatch samples use the locked fixed seeds. The Source column says what was simulated:
 
-- **extracted**: the whole channel in ngspice with the drawn core extracted (C only) and the other blocks as schematics with estimated wire loads.
+- **extracted**: the whole channel in ngspice with its five analog leaves (core, hp_network, test_mux, switch_driver and bias) drawn and extracted (C only), the routes between them estimated from the floorplan, and the kit's buffers from their SPICE netlist.
 - **model**: the Python model, with parameters fitted to block runs of the same corner and sample.
 - **RTL** and **flow**: the sequencer in Icarus, and through the kit's OpenROAD flow.
 
+The channel's leaves take 0.19 mm2 and its floorplan's bounding box 388.8 by 743.0 um, about 0.29 mm2 (README, floorplan).
+
 | Row | Limit | Typical (tt) | Worst | Where | Source |
 |---|---|---|---|---|---|
-| Residual, input-referred, 15 us after CW-on | at most 1 mV | 0.143, 0.210, 0.049 mV | 0.218 mV | ss_cold sample 2 | extracted |
-| Residual at sf_cold (project row) | at most 1 mV | | 0.221 mV | sf_cold sample 2 | extracted |
-| Settled low-frequency corner | at most 5 kHz | 2.67 kHz | 4.04 kHz | ff_hot | extracted |
-| Upper -3 dB corner | at least 1.5 MHz | 2.57 MHz | 1.89 MHz | ss_hot | extracted |
-| Output offset after reset, abs(mean) + 3 sigma | within 10 mV | 3.41 mV | | tt, 30 samples | extracted |
-| Output common mode from vcm after reset, signed, abs(mean) + 3 sigma (project row) | within 20 mV | 11.7 mV | 13.8 mV | ss_cold, 30 samples (11.5 mV at ff_hot) | extracted |
-| Input-referred noise at 100 kHz (.noise estimate that ignores the switching) | at most 30 nV/rtHz | 16.2 | 19.3 | ss_hot | extracted |
-| Test mode, DC error to the test-out pad (outputs at vdd/2) | at most 0.5 mV | 0.027 mV | 0.065 mV | ss_cold | extracted |
-| Test mode, DC error with each output at 0.9 V (project row) | at most 0.5 mV | 0.027 mV | 0.297 mV | ss_cold | extracted |
-| Supply current | at most 0.5 mA | 0.209 mA | | tt only | extracted |
+| Residual, input-referred, 15 us after CW-on | at most 1 mV | 0.109, 0.087, 0.169 mV | 0.172 mV | ss_hot sample 3 | extracted |
+| Residual at sf_cold (project row) | at most 1 mV | | 0.171 mV | sf_cold sample 3 | extracted |
+| Settled low-frequency corner | at most 5 kHz | 2.57 kHz | 3.87 kHz | ff_hot | extracted |
+| Upper -3 dB corner | at least 1.5 MHz | 2.55 MHz | 1.87 MHz | ss_hot | extracted |
+| Output offset after reset, abs(mean) + 3 sigma | within 10 mV | 3.39 mV | | tt, 30 samples | extracted |
+| Output common mode from vcm after reset, signed, abs(mean) + 3 sigma (project row) | within 20 mV | 8.73 mV | 10.2 mV | ss_cold, 30 samples (9.63 mV at ff_hot) | extracted |
+| Input-referred noise at 100 kHz (.noise estimate that ignores the switching) | at most 30 nV/rtHz | 16.3 | 19.3 | ss_hot | extracted |
+| Test mode, DC error to the test-out pad (outputs at vdd/2) | at most 0.5 mV | 0.027 mV | 0.066 mV | ss_cold | extracted |
+| Test mode, DC error with each output at 0.9 V (project row) | at most 0.5 mV | 0.027 mV | 0.307 mV | ss_cold | extracted |
+| Supply current | at most 0.5 mA | 0.208 mA | | tt only | extracted |
 | FM0 half-bits wrong, 640 kbps, from 15 us after CW-on | 0 | 0 | 0 | every corner | extracted |
-| Phase margin in reset | at least 50 deg | 70.0 | 62.1 | ff_hot | extracted |
-| Phase margin settled | at least 50 deg | 85.2 | 81.0 | ff_hot | extracted |
-| Common-mode loop phase margin | at least 50 deg | 64.0 | 60.4 | ff_hot | extracted |
-| Phase margin in test mode | at least 45 deg | 59.3 | 54.2 | ff_hot | extracted |
-| Start-up, output common-mode error 20 us after the ramp | at most 20 mV | 0.43 mV | 4.99 mV | fs_hot | extracted |
-| Start-up on three samples (project row) | at most 20 mV | 5.48 mV | 10.3 mV | fs_hot sample 3 | extracted |
-| Start-up device's gate when idle (project row) | at most 0.3 V | 0.080 V | 0.102 V | fs_hot sample 3 | extracted |
-| Dead start from 0 V at full supply (project row) | at most 20 mV | 0.53 mV | 7.56 mV | fs_hot | extracted |
+| Phase margin in reset | at least 50 deg | 70.4 | 62.5 | ff_hot | extracted |
+| Phase margin settled | at least 50 deg | 85.1 | 80.8 | ff_hot | extracted |
+| Common-mode loop phase margin | at least 50 deg | 64.1 | 60.0 | ff_hot | extracted |
+| Phase margin in test mode | at least 45 deg | 59.0 | 54.1 | ff_hot | extracted |
+| Start-up, output common-mode error 20 us after the ramp | at most 20 mV | 0.43 mV | 4.98 mV | fs_hot | extracted |
+| Start-up on three samples (project row) | at most 20 mV | 3.46 mV | 6.81 mV | fs_hot sample 3 | extracted |
+| Start-up device's gate when idle (project row) | at most 0.3 V | 0.078 V | 0.098 V | fs_hot sample 3 | extracted |
+| Dead start from 0 V at full supply (project row) | at most 20 mV | 0.54 mV | 7.80 mV | fs_hot | extracted |
 | Re-arm after an early release in a 100 us ramp (project row) | at most 20 mV | | 1.61 mV | ff_hot | extracted |
-| Core gain-bandwidth product, 7 pF a side (signoff/core.toml) | at least 17 MHz | 26.8 MHz | 21.5 MHz | ss_hot | extracted |
-| HD3, 100 kHz at 400 mVpp out (stretch) | at most -50 dBc | -70.0 dBc | -64.5 dBc | ff_hot | extracted |
-| Model agreement on the 15 us residual | at most 1 | 0.108, 0.099, 0.036 | 0.53 | ff_hot sample 3 | model against extracted |
+| HD3, 100 kHz at 400 mVpp out (stretch) | at most -50 dBc | -70.5 dBc | -65.1 dBc | ff_hot | extracted |
+| Model agreement on the 15 us residual | at most 1 | 0.204, 0.096, 0.184 | 0.744 | ff_hot sample 3 | model against extracted |
 | FM0 eye at 40 kbps, 20 us after CW-on, share of settled (stretch) | at least 80% | 100.2% | 99.9% | sf_cold | model |
 | Sequencer bench failures | 0 | 0 | | 4610 checks in 16 scenarios | RTL |
 | Sequencer outputs unknown after reset | 0 | 0 | | | RTL |
@@ -69,11 +70,23 @@ Every figure below is from `.ci/run` on a clean clone of commit 6a16f94 with an 
 | Sequencer hold slack, slow and fast, 5% derate | at least 0 ns | | 0.147 ns | fast | flow |
 | Sequencer routing violations after detailed route | 0 | | 0 | | flow |
 
-Both configurations ended with SIGNOFF PASS. The core's DRC is clean and its LVS matches.
+Each leaf's own configuration holds it at the five corners of signoff/core.toml (tt, ss_cold, ss_hot, ff_hot, sf_cold), on its extraction alone:
+
+| Leaf | Row | Limit | Worst | Where |
+|---|---|---|---|---|
+| core | Gain times frequency at 1 MHz, open loop, 7 pF a side | at least 17 MHz | 21.5 MHz | ss_hot |
+| hp_network | Gain, Cin over Cf less the other side's coupling, at 1 MHz | 9.9 to 10.1 | 10.018 | ff_hot |
+| hp_network | Feedback factor, Cf over the summing node's whole capacitance | at least 0.0901 | 0.0903 | ff_hot |
+| hp_network | Coupling from one side's input to the other side's summing node | -0.01 to 10 fF | 0.012 fF | every corner |
+| test_mux | Capacitance on each output from the off test-out gates, pads on the tester's load | at most 500 fF | 201 fF | ss_hot |
+| switch_driver | Skew of a dummy phase against its main phase at release | at most 25 ps | 21.8 ps | sf_cold |
+| bias | Settling of vcm and nbias to 1 mV after a 0.18 V supply step | at most 2 us | 1.19 us | ss_hot |
+
+Every configuration ended with SIGNOFF PASS. Each leaf's DRC is clean and its LVS matches. signoff marks the channel's rows "met on the schematic", because seq_buffers, the kit's own cells, has no layout in the project; the five analog leaves are extracted in every run.
 
 ### Jammer arrival
 
-The residual row holds for a step at the strobe. `make arrival` (commit 168e4cc, tt and ss_hot, three samples) swept the step's start and its ramp time against the reset, which opened 4.149 us after CW-on:
+The residual row holds for a step at the strobe. `make arrival` (commit 168e4cc with only the core drawn, not run again on the drawn channel; tt and ss_hot, three samples) swept the step's start and its ramp time against the reset, which opened 4.149 us after CW-on:
 
 | Step complete before the reset opens | tt, worst sample | ss_hot, worst sample |
 |---|---|---|
@@ -100,7 +113,7 @@ The residual therefore holds for a jammer whose step is complete at least 1.15 u
 
 ### Supply dips
 
-`make dips` (commit 168e4cc) dipped the supply, with 0.5 us edges, while the channel was released, at ss_cold, ff_hot, fs_hot and sf_cold. Recovered means within 20 mV of its common mode, with kick at most 0.3 V, 20 us after the supply came back:
+`make dips` (commit 168e4cc with only the core drawn, not run again on the drawn channel) dipped the supply, with 0.5 us edges, while the channel was released, at ss_cold, ff_hot, fs_hot and sf_cold. Recovered means within 20 mV of its common mode, with kick at most 0.3 V, 20 us after the supply came back:
 
 | Dip level | 1 us | 3 us | 10 us | 30 us |
 |---|---|---|---|---|
@@ -121,21 +134,23 @@ The model bench (model/bench.py) takes its parameters from four block runs at th
 
 | Corner | Residual at 7, model / extracted (mV) | Residual at 63, model / extracted (mV) | Agreement, worst sample |
 |---|---|---|---|
-| tt | 3.24 / 3.31, 3.11 / 3.17, 2.90 / 2.90 | 0.144 / 0.143, 0.209 / 0.210, 0.051 / 0.049 | 0.108 |
-| ss_cold | 22.9 / 22.6, 21.0 / 21.4, 21.0 / 21.3 | 0.153 / 0.149, 0.213 / 0.218, 0.048 / 0.040 | 0.17 |
-| ss_hot | 25.2 / 25.5, 25.9 / 25.0, 24.2 / 24.9 | 0.153 / 0.146, 0.210 / 0.215, 0.050 / 0.044 | 0.18 |
-| ff_hot | 2.60 / 2.40, 5.95 / 5.43, 2.36 / 2.13 | 0.140 / 0.140, 0.205 / 0.205, 0.058 / 0.058 | 0.53 |
+| tt | 5.70 / 5.94, 5.61 / 5.72, 5.83 / 6.06 | 0.108 / 0.109, 0.089 / 0.087, 0.169 / 0.169 | 0.204 |
+| ss_cold | 27.8 / 27.9, 29.2 / 28.4, 28.0 / 27.2 | 0.105 / 0.110, 0.086 / 0.089, 0.174 / 0.171 | 0.148 |
+| ss_hot | 32.6 / 31.9, 31.1 / 31.8, 31.4 / 31.2 | 0.104 / 0.110, 0.083 / 0.089, 0.178 / 0.172 | 0.122 |
+| ff_hot | 5.08 / 5.00, 5.12 / 5.07, 0.414 / 0.487 | 0.109 / 0.109, 0.084 / 0.085, 0.167 / 0.167 | 0.744 |
+
+At ff_hot the short reset leaves sample 3 near a zero crossing of its settling, 0.49 mV where the other samples leave 5 mV, so the 20% band there is 97 uV wide and the model's 0.41 mV uses three quarters of it.
 
 The model's other figures from the same run (nominal, no mismatch):
 
 | Corner | Settled corner (kHz) | Upper corner (MHz) | Noise at 100 kHz (nV/rtHz) | Fitted summing-node capacitance (pF) | Fitted input resistance (ohm) |
 |---|---|---|---|---|---|
-| tt | 2.68 | 2.62 | 16.8 | 2.6 | 281 |
-| ss_cold | 1.75 | 2.30 | 14.6 | 8.8 | 117 |
-| ss_hot | 2.43 | 1.89 | 21.1 | 7.1 | 150 |
-| ff_hot | 4.07 | 2.72 | 19.2 | 1.3 | 248 |
-| sf_cold | 1.75 | 2.36 | 14.2 | 6.6 | 162 |
-| fs_hot | 2.43 | 2.37 | 19.9 | 4.1 | 167 |
+| tt | 2.58 | 2.59 | 17.1 | 3.8 | 238 |
+| ss_cold | 1.69 | 2.29 | 14.4 | 7.7 | 157 |
+| ss_hot | 2.34 | 1.72 | 21.2 | 7.5 | 132 |
+| ff_hot | 3.89 | 2.74 | 18.8 | 0.14 | 245 |
+| sf_cold | 1.69 | 2.34 | 14.2 | 7.0 | 140 |
+| fs_hot | 2.34 | 2.30 | 19.9 | 4.2 | 186 |
 
 The model's settled corner lies within 1% of the ac bench's at every corner. Its upper corner and noise are estimates from a one-pole OTA and are not held to a limit. The fitted summing-node capacitance and input resistance are effective values that make the release follow the block run, not drawn parts. At reset_cycles 7 the model reads within 2.2% at tt and 9 to 11% high at ff_hot. The residual there depends steeply on when the reset closes, because the outputs are still slewing after the step: the clean clone of 707c434, whose sequencer's outputs came 11 ns earlier, read 3.95 to 4.28 mV on the transistors at tt, and the same tree with the step moved 11 ns earlier read 3.36 to 3.69 mV (`signoff sim` with `--at reset_cycles=7 --at step_delay=-11n`), which the 3.36 to 3.68 mV of the clean-clone run of 2319b7c matched; the present samples draw other offsets and read 2.90 to 3.31 mV. The input-plate term was added because ff_hot sample 1 missed the agreement row at reset_cycles 7 (1.13) without it, while a refit from the other samples' parameters returned the same minimum.
 
@@ -154,32 +169,39 @@ Long records on the model, which `make model-records` makes, are from its run on
 | Pass band at the corners, extracted, with the model dashed | doc/passband.png | `python3 scripts/plot_passband.py build/signoff/rishold/spec/ac doc/passband.png --models build/signoff/rishold/spec/model` after `make check` |
 | Residual against reset length, model | doc/residual_vs_reset.png | `make model-records` (writes build/residual_vs_reset.png) |
 | FM0 eye at 40 kbps, model | doc/fm0_eye.png | `make model-records` (writes build/fm0_eye.png) |
-| Core layout | doc/core_layout.png | `make plot` |
+| Leaf layouts | doc/core_layout.png, hp_network_layout.png, test_mux_layout.png, switch_driver_layout.png, bias_layout.png | `make plot` |
+| Channel floorplan | doc/floorplan.png | `make floorplan` |
 
-The step plots (the tt plot from the three tt samples) and the pass band plot in doc/ were drawn from the run folders of the clean-clone run of 6a16f94 named above, the reset-length and eye plots by `make model-records` on 6a16f94, and the core layout by `make plot` on 168e4cc, whose drawing 6a16f94 keeps.
+The step plots (the tt plot from the three tt samples) and the pass band plot in doc/ were drawn from the run folders of the clean-clone run of bd131ab named above, the reset-length and eye plots by `make model-records` on bd131ab, and the leaves' layouts and the floorplan by `make plot` and `make floorplan` on bd131ab.
 
 ![Step response](step_corners.png)
 ![Pass band](passband.png)
 ![Residual against reset length](residual_vs_reset.png)
 ![FM0 eye](fm0_eye.png)
 ![Core layout](core_layout.png)
+![hp_network layout](hp_network_layout.png)
+![test_mux layout](test_mux_layout.png)
+![switch_driver layout](switch_driver_layout.png)
+![bias layout](bias_layout.png)
+![Floorplan](floorplan.png)
 
 ## Planted faults
 
-Each is a patch under tests/faults/ that `signoff run` applies to a copy of the project. In the clean-clone run of 6a16f94 every one turned its row or test from pass to fail.
+Each is a patch under tests/faults/ that `signoff run` applies to a copy of the project. In the clean-clone run of bd131ab every one turned its row, test or LVS from pass to fail.
 
 | Fault | Row that catches it |
 |---|---|
 | cboost gate driven from the inverted enable (OTA schematic and core drawing) | hf_corner, 0.26 to 0.34 MHz at the six corners |
 | Dummy drain joined to the output (core drawing, signoff/core.toml) | LVS |
-| Rf drawn from res_high_po | lf_corner, 14.7 to 24.0 kHz |
+| Rf drawn from res_high_po, in the drawing and the schematic (hp_network's script, built with `make layout`) | lf_corner, 14.2 to 23.0 kHz at the six corners |
+| Both output NMOS gates of the test mux on enb in place of en (test_mux drawing, signoff/test_mux.toml) | LVS |
 | Reset count loaded with reset_cycles + 1 | sequencer_bench |
 | Settling term dropped from the model | the model's test of a step that the reset leaves unsettled (tests/test_model.py). Held to model_agreement in the clean-clone run of 00dcae1, it read 4.64 to 4.98 on all 12 samples |
 
 ## Notes
 
 - The noise figure is a .noise estimate at the settled operating point. It ignores the switching, because ngspice has no periodic noise analysis. The kit's poly resistors make no noise in ngspice, so Rf's 4kT/R is added by hand, as the noise deck prints.
-- ngspice drops res_xhigh_po's temperature coefficients, and every deck sets them again on Rf's body sources.
+- ngspice drops res_xhigh_po's temperature coefficients, and every deck carries them by defining the kit's sheet-resistance parameter of res_xhigh_po again for the run's temperature (benches/rf_temperature.spice), which reaches every Rf segment of the extracted hp_network.
 - The residual rows run on three fixed mismatch samples a corner. On 100 samples (`make montecarlo`, commit 168e4cc) abs(mean) + 3 sigma was 0.304 to 0.307 mV at the five corners of the residual rows (Mismatch, above).
 - The decks that start at their operating point (step, offset, function, testmode, hd3) run the sequencer with a 64-period power-up hold, which the first strobe's count outlasts; the power-up, dead-start and re-arm rows run the product's 256 periods.
 - In the benches the sequencer's clock is an event-driven 16 MHz ring in ngspice's digital domain, and the sequencer's outputs leave 12 ns after the clock edge, more than the transient's largest step, so that Icarus is never asked to go back in time. Before 2319b7c they left 1 ns after it, so the reset now closes and opens 11 ns later in every bench, which moved no row's figure at reset_cycles 63 by more than 1% (the clean-clone runs of 707c434 and 2319b7c).

@@ -99,3 +99,14 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Timestep too small in the sequencer block.** The first timing deck stopped at 2 us with `tran 0.1n` and the switch driver unloaded. The deck now loads the phases with the core's gate and wire capacitance and runs at 1 ns.
 - **$ROOT inside an included file.** ngspice expands no variables, and the command bench's decks first included benches/sequence.spice as it is, so d_cosim found no model file. The bench now copies included bench files into its deck with $ROOT replaced.
 - **CI over its 30 minutes.** The first clean-clone run with the model took 2094 s. signoff runs the settling fault's twelve model runs two at a time, and each run ran its two step decks one after the other. The step decks now start first and run beside the block runs and the fit, and the next clean-clone run took 1760 s.
+
+## Drawing the other leaves
+
+- **Rf's temperature by instance path.** The decks set Rf's tc1, tc2 and dtemp with `alter @b.xdut.xhp.xrf...`, which an extracted hp_network renumbers, so every channel run would have been voided. benches/rf_temperature.spice now defines the kit's sheet-resistance parameter of res_xhigh_po again, scaled for the run's temperature, so the coefficients reach every res_xhigh_po whatever its name. Four things had to be found first. A later `.param` of the same name is ignored when the kit's definition has a random term, unless the new one has one too. A definition that names itself stops ngspice. A parameter that names `temper` stays an expression, and the kit's subcircuit call then cannot be parsed, so the temperature comes from the control block (`alterparam rf_dt`, then `reset`). The corner's sheet resistance was first read from res_high_po's, whose random term took a draw from every device's mismatch after it and moved every sampled figure; it now comes from the p-well's, which has none. The older entry below that ruled out `reset` for d_cosim is true of a reset after a transient: a reset before the first analysis left the step bench's release times and residuals as they were. lf_corner at ff_hot read 4.0445 kHz before and after on the schematic.
+- **Device probes on a renumbered mux.** The testmode deck read the mux gates' conductance with `@m.xdut.xmux...`, which failed on the extracted mux and left the row unmeasured. The output gate's resistance now comes from its drop and the pad's 1 Mohm (30.0 ohm at tt against 30.1 ohm on the schematic). The input gates carry no DC, so that deck no longer prints theirs.
+- **A layout-only Rf fault built nothing to simulate.** Rf drawn from res_high_po failed LVS against the schematic's res_xhigh_po, and signoff extract then wrote no netlist, so the channel's lf_corner could not move. The planted fault now changes the drawing and the schematic together, as a designer's wrong device choice would, and lf_corner catches it (14.2 to 23.0 kHz).
+- **The dummy phases out of step.** The first three drawings of the switch driver left the dummy phases 83, 60 and then 40.7 ps from their main phases at sf_cold against the row's 25 ps, and a sweep of XPT, XNDPHB and XNPH on the extraction reached 27.8 ps. With the floorplan's wire (equal on a main phase and its dummy) the third drawing read 47.4 ps. A main phase and its dummy are driven by opposite device types, so sf and ss_hot pull the skew in opposite directions. A coordinate search of the input inverter and the dummy stages on the extraction (each step a new drawing, extraction and five corners) found XN1 0.62, XP1 3.12, XPDPH 4.69 and XPDPHB 3.5 um, 3.7 to 21.8 ps, with the skew at assertion down from 42 to 105 ps to 23.5 to 87 ps.
+- **False released point in core_gbw.** With the divider in twenty segments, the core's gain-bandwidth deck found an operating point at ss_hot only through ngspice's own transient fallback, 72 mV under vcm with a gain of nine, and the row read 0.023 MHz. The deck now checks the output common mode against vcm and tries source stepping and then a 100 us transient operating point, which finds the point (21.5 MHz).
+- **False released point in the stability deck.** At ss_hot Newton put the released summing nodes on res_xhigh_po's false branch (2.5 V), and a 100 us transient operating point cannot charge them through Rf's 0.6 ms, so the deck stopped with the outputs 68 mV low. Nodesets on Rf's inner nodes did not help; a gmin of 0.1 nS, tried before the transient, finds the point. A 5 ms transient operating point also did, in 3 minutes a state.
+- **Model fit in a local minimum.** With every leaf extracted the model's short-reset residual at ff_hot sample 3 read 0.381 mV against the transistors' 0.487 mV, an agreement of 1.08. Started from Cx = 1 pF in place of 5 pF the same fit ended at a lower cost and 0.444 mV. The fit now starts from 1, 3 and 5 pF and keeps the lowest cost; over the twelve sampled runs of that CI run (refitted from their saved block runs) the worst agreement went from 1.08 to 0.44.
+- **Extracted MIM units read 4% high.** Magic's extraction adds the met4 plate's overlap and fringe over the met3 plate to each MIM device, about 108 fF on a 2.5 pF unit, so the extracted Cin is 52.0 pF against 49.9 pF. The ratio holds, but Rf Cf rises with it and lf_corner at ff_hot fell from 4.04 to 3.87 kHz. The core's Miller and cboost units carry the same addition. It is left as extracted.
