@@ -15,7 +15,10 @@
 * BRANCH CHECK
 * Newton can still fail from the guess, and the gmin stepping that follows may then land on the
 * false point, where the body's resistance has turned negative. The first point is checked, and
-* source stepping and then a 100 us transient operating point are tried in turn. The check allows
+* a gmin of 0.1 nS, source stepping and then a 100 us transient operating point are tried in turn.
+* Source stepping alone found a point that passed the check and was lost again by the deck's next
+* operating point (ss, 1.62 V, -40 C, res low), while the larger gmin found it every time; it adds
+* 0.1 nS to every node, about 1 mV on the summing nodes through Rf. The check allows
 * the outputs 50 mV from vcm and the summing nodes 200 mV from the outputs, because junction
 * leakage through Rf's 12 Mohm moves the summing nodes some tens of millivolts at 85 C; the false
 * points lie volts away. The options that found the right branch stay set, so the deck's own
@@ -24,6 +27,13 @@
 op
 let op_vocm = (v(outp) + v(outn)) / 2
 let op_off = max(abs(op_vocm - v(xdut.vcm)), max(abs(v(xdut.sump) - op_vocm), abs(v(xdut.sumn) - op_vocm)) / 4)
+if op_off gt 0.05
+  echo "operating point off its branch by $&op_off V, trying a gmin of 0.1 nS"
+  option gmin=1e-10
+  op
+  let op_vocm = (v(outp) + v(outn)) / 2
+  let op_off = max(abs(op_vocm - v(xdut.vcm)), max(abs(v(xdut.sump) - op_vocm), abs(v(xdut.sumn) - op_vocm)) / 4)
+end
 if op_off gt 0.05
   echo "operating point off its branch by $&op_off V, trying source stepping"
   option gminsteps=0

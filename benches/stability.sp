@@ -103,6 +103,7 @@ Cw_pbias pbias 0 25f
 
 .control
 set num_threads=1
+option gmin=1e-10
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(outp_ota) v(outn_ota) v(vcm) v(sump) v(sumn) i(vprobe_p) i(vprobe_n) i(vmeter_out)
@@ -132,21 +133,15 @@ foreach state 1 2 3 4 5
 
   * OPERATING POINT
   * A wrong or dead operating point would give margins of a circuit that does not exist. Where
-  * the first point is off its branch, a gmin of 0.1 nS, a transient operating point and then
-  * source stepping are tried in turn, with the limits of benches/op_start.spice. In the released
-  * states Newton can put the summing nodes on res_xhigh_po's false branch (2.5 V at ss_hot), and
-  * 100 us of transient cannot charge them through Rf, so the larger gmin comes first. It adds
-  * 0.1 nS to every node, about 1 mV on the summing nodes through Rf, and it stays set, as the
-  * other options do, so that the ac analyses solve the same point again.
+  * the first point is off its branch, a transient operating point and then source stepping are
+  * tried, with the limits of benches/op_start.spice. gmin is 0.1 nS in every state (set below),
+  * because with ngspice's 1 pS Newton put the released summing nodes on res_xhigh_po's false
+  * branch at ss_hot (2.5 V), which 100 us of transient cannot charge back through Rf, and at ff,
+  * 1.98 V, 85 C with res high its gmin stepping overflowed Rf's body expression, an error that
+  * voids the run. It adds 0.1 nS to every node, about 1 mV on the summing nodes through Rf.
   op
   let vocm = (v(outp) + v(outn)) / 2
   let op_off = max(abs(vocm - v(vcm)), max(abs(v(sump) - vocm), abs(v(sumn) - vocm)) / 4)
-  if op_off gt 0.05
-    option gmin=1e-10
-    op
-    let vocm = (v(outp) + v(outn)) / 2
-    let op_off = max(abs(vocm - v(vcm)), max(abs(v(sump) - vocm), abs(v(sumn) - vocm)) / 4)
-  end
   if op_off gt 0.05
     optran 0 0 0 100n 100u 0
     op
