@@ -65,6 +65,12 @@ op
 let op_vocm = (v(outp) + v(outn)) / 2
 let op_off = max(abs(op_vocm - v(xdut.vcm)), max(abs(v(xdut.sump) - op_vocm), abs(v(xdut.sumn) - op_vocm)) / 4)
 if op_off gt 0.05
+  option gmin=1e-10
+  op
+  let op_vocm = (v(outp) + v(outn)) / 2
+  let op_off = max(abs(op_vocm - v(xdut.vcm)), max(abs(v(xdut.sump) - op_vocm), abs(v(xdut.sumn) - op_vocm)) / 4)
+end
+if op_off gt 0.05
   option gminsteps=0
   op
   let op_vocm = (v(outp) + v(outn)) / 2
@@ -117,8 +123,14 @@ repeat 81
     alter itrip_p dc = $injected_a
     alter itrip_n dc = $injected_a
     op
-    * the false points of res_xhigh_po lie volts away, as in benches/op_start.spice
+    * the false points of res_xhigh_po lie volts away, as in benches/op_start.spice, whose larger
+    * gmin is tried once before the sweep fails
     let sweep_off = abs((v(outp) + v(outn)) / 2 - v(xdut.vcm))
+    if sweep_off gt 0.2
+      option gmin=1e-10
+      op
+      let sweep_off = abs((v(outp) + v(outn)) / 2 - v(xdut.vcm))
+    end
     if sweep_off gt 0.2
       echo "error: trip sweep off its branch by $&sweep_off V at $injected_a A"
       quit 1

@@ -107,6 +107,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **A layout-only Rf fault built nothing to simulate.** Rf drawn from res_high_po failed LVS against the schematic's res_xhigh_po, and signoff extract then wrote no netlist, so the channel's lf_corner could not move. The planted fault now changes the drawing and the schematic together, as a designer's wrong device choice would, and lf_corner catches it (14.2 to 23.0 kHz).
 - **The dummy phases out of step.** The first three drawings of the switch driver left the dummy phases 83, 60 and then 40.7 ps from their main phases at sf_cold against the row's 25 ps, and a sweep of XPT, XNDPHB and XNPH on the extraction reached 27.8 ps. With the floorplan's wire (equal on a main phase and its dummy) the third drawing read 47.4 ps. A main phase and its dummy are driven by opposite device types, so sf and ss_hot pull the skew in opposite directions. A coordinate search of the input inverter and the dummy stages on the extraction (each step a new drawing, extraction and five corners) found XN1 0.62, XP1 3.12, XPDPH 4.69 and XPDPHB 3.5 um, 3.7 to 21.8 ps, with the skew at assertion down from 42 to 105 ps to 23.5 to 87 ps.
 - **False released point in core_gbw.** With the divider in twenty segments, the core's gain-bandwidth deck found an operating point at ss_hot only through ngspice's own transient fallback, 72 mV under vcm with a gain of nine, and the row read 0.023 MHz. The deck now checks the output common mode against vcm and tries source stepping and then a 100 us transient operating point, which finds the point (21.5 MHz).
-- **False released point in the stability deck.** At ss_hot Newton put the released summing nodes on res_xhigh_po's false branch (2.5 V), and a 100 us transient operating point cannot charge them through Rf's 0.6 ms, so the deck stopped with the outputs 68 mV low. Nodesets on Rf's inner nodes did not help; a gmin of 0.1 nS, tried before the transient, finds the point. A 5 ms transient operating point also did, in 3 minutes a state.
+- **False released point in the stability deck.** At ss_hot Newton put the released summing nodes on res_xhigh_po's false branch (2.5 V), and a 100 us transient operating point cannot charge them through Rf's 0.6 ms, so the deck stopped with the outputs 68 mV low. Nodesets on Rf's inner nodes did not help; a gmin of 0.1 nS finds the point. A 5 ms transient operating point also did, in 3 minutes a state. Then `make crossed` found the deck voided at ff, 1.98 V, 85 C with res high, where the first operating point of state 5 overflowed Rf's body expression during gmin stepping (an ngspice error, although the point was then found), so the deck now runs every state at 0.1 nS.
+- **A point found and lost again.** At ss, 1.62 V, -40 C with res low the ac deck's first point put the summing nodes at 2.7 V; source stepping then found a point that passed the branch check, and the deck's own next operating point, with the same options, was back on the false branch, with the channel's gain at 3e-8. benches/op_start.spice now tries the 0.1 nS gmin before source stepping, and the crossing reads 2.91 kHz and 2.54 MHz.
 - **Model fit in a local minimum.** With every leaf extracted the model's short-reset residual at ff_hot sample 3 read 0.381 mV against the transistors' 0.487 mV, an agreement of 1.08. Started from Cx = 1 pF in place of 5 pF the same fit ended at a lower cost and 0.444 mV. The fit now starts from 1, 3 and 5 pF and keeps the lowest cost; over the twelve sampled runs of that CI run (refitted from their saved block runs) the worst agreement went from 1.08 to 0.44.
 - **Extracted MIM units read 4% high.** Magic's extraction adds the met4 plate's overlap and fringe over the met3 plate to each MIM device, about 108 fF on a 2.5 pF unit, so the extracted Cin is 52.0 pF against 49.9 pF. The ratio holds, but Rf Cf rises with it and lf_corner at ff_hot fell from 4.04 to 3.87 kHz. The core's Miller and cboost units carry the same addition. It is left as extracted.
