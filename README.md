@@ -72,39 +72,39 @@ The schematic figures of the leaf rows are those that their designers ran with `
 
 ### Corner crossings
 
-`make crossed JOBS=8` on commit 168e4cc ran step, function, powerup, deadstart, testmode, ac and stability once at fifteen crossings of the specification's ranges, with the core extracted: sf and fs at 1.62 and 1.98 V and at -40 and 85 C (res and cap high at 1.62 V, low at 1.98 V), ff at 1.62 V and 85 C, ss at 1.98 V at both temperatures, ss at 1.62 V with res and cap low, and ff at 1.98 V with res and cap high. step and powerup ran on two mismatch samples (signoff's samples 1 and 2), the others without mismatch. Every one of the 225 row figures was met. Its table is build/crossed/table.md.
+`make crossed JOBS=4` on commit 5845815 ran step, function, powerup, deadstart, testmode, ac and stability once at fifteen crossings of the specification's ranges, with all five analog leaves extracted: sf and fs at 1.62 and 1.98 V and at -40 and 85 C (res and cap high at 1.62 V, low at 1.98 V), ff at 1.62 V and 85 C, ss at 1.98 V at both temperatures, ss at 1.62 V with res and cap low, and ff at 1.98 V with res and cap high. step and powerup ran on two mismatch samples (signoff's samples 1 and 2), the others without mismatch. Every one of the 225 row figures was met. Its table is build/crossed/table.md.
 
 | Row | Limit | Worst over the crossings | Where |
 |---|---|---|---|
-| residual, residual_sf_cold | at most 1 mV | 0.221 mV | sf, 1.62 V, -40 C, sample 2 |
+| residual, residual_sf_cold | at most 1 mV | 0.112 mV | sf, 1.62 V, -40 C, sample 1 |
 | function (FM0 half-bits wrong) | 0 | 0 | every crossing |
-| lf_corner | at most 5 kHz | 4.05 kHz | sf, 1.98 V, 85 C |
-| hf_corner | at least 1.5 MHz | 1.93 MHz | fs, 1.62 V, 85 C |
-| pm_reset, pm_settled | at least 50 deg | 61.9, 81.5 deg | fs, 1.98 V, 85 C |
-| pm_cm | at least 50 deg | 58.8 deg | fs, 1.98 V, -40 C |
+| lf_corner | at most 5 kHz | 3.88 kHz | sf, 1.98 V, 85 C |
+| hf_corner | at least 1.5 MHz | 1.91 MHz | fs, 1.62 V, 85 C |
+| pm_reset, pm_settled | at least 50 deg | 62.4, 81.3 deg | fs, 1.98 V, 85 C |
+| pm_cm | at least 50 deg | 58.9 deg | fs, 1.98 V, -40 C |
 | pm_test | at least 45 deg | 54.3 deg | fs, 1.98 V, 85 C |
 | startup | at most 20 mV | 5.56 mV | fs, 1.98 V, 85 C |
-| startup_samples | at most 20 mV | 9.51 mV | fs, 1.62 V, 85 C, sample 2 |
-| kick_off | at most 0.3 V | 0.100 V | fs, 1.62 V, 85 C, sample 2 |
-| dead_start | at most 20 mV | 7.56 mV | fs, 1.62 V, 85 C |
-| test_dc_error, test_dc_error_09v | at most 0.5 mV | 0.065, 0.245 mV | ss 1.62 V -40 C res low, sf 1.62 V -40 C |
+| startup_samples | at most 20 mV | 9.00 mV | fs, 1.98 V, 85 C, sample 2 |
+| kick_off | at most 0.3 V | 0.097 V | fs, 1.62 V, 85 C, sample 1 |
+| dead_start | at most 20 mV | 7.80 mV | fs, 1.62 V, 85 C |
+| test_dc_error, test_dc_error_09v | at most 0.5 mV | 0.066, 0.249 mV | ss 1.62 V -40 C res low, sf 1.62 V -40 C |
 
-On 707c434 the same crossings missed startup (35.7 mV), startup_samples (40.3 mV), dead_start (36.6 mV) and kick_off (0.42 V) at fs, 1.62 V, 85 C with res and cap high, and startup_samples (23.7 mV) at ff, 1.98 V, 85 C with res and cap high: the load reference's drain resistor, as drawn, left XMP1 in triode there (design review, R30 and R34). That crossing is now the project corner fs_hot of signoff/rishold.toml. At fs, 1.98 V, 85 C the stability deck now finds its released operating point; on 4acff4f it did not.
+The first run of the same sweep, on bd131ab, gave no figure at two crossings: at ss, 1.62 V, -40 C with res low the ac deck lost its operating point to res_xhigh_po's false branch (the channel's gain read 3e-8), and at ff, 1.98 V, 85 C with res high the stability deck's gmin stepping overflowed Rf's body, an ngspice error. Both decks now try, or run at, a gmin of 0.1 nS (Design failures, drawing the other leaves), and both crossings read as above. On 707c434, with only the core drawn, the same crossings missed startup, startup_samples, dead_start and kick_off at fs, 1.62 V, 85 C (design review, R30 and R34); that crossing is the project corner fs_hot of signoff/rishold.toml.
 
 ### Mismatch
 
-`make montecarlo CORES=8` on commit 168e4cc ran offset and step on 100 mismatch samples (seed 2) at each corner of their rows. Every sample met every row. Its table is build/montecarlo/summary.md.
+`make montecarlo CORES=4` on commit bd131ab, with all five analog leaves extracted, ran offset and step on 100 mismatch samples (seed 2) at each corner of their rows. Every sample met every row. Its table is build/montecarlo/summary.md. The decks that it runs (offset and step) are the same on 5845815 and 534876d.
 
 | Row | Corner | Mean | Sigma | abs(mean) + 3 sigma | Worst sample |
 |---|---|---|---|---|---|
-| residual | tt, ss_cold, ss_hot, ff_hot | 0.097 to 0.098 mV | 0.069 to 0.070 mV | 0.305 to 0.307 mV | 0.309 mV (ff_hot) |
-| residual_sf_cold | sf_cold | 0.098 mV | 0.069 mV | 0.304 mV | 0.297 mV |
-| offset | tt | -0.016 mV | 1.20 mV | 3.61 mV | 3.03 mV |
-| cm_offset | tt | -0.21 mV | 3.19 mV | 9.79 mV | 9.24 mV |
-| cm_offset | ss_cold | -0.64 mV | 3.62 mV | 11.5 mV | 10.0 mV |
-| cm_offset | ff_hot | 1.84 mV | 3.02 mV | 10.9 mV | 11.2 mV |
+| residual | tt, ss_cold, ss_hot, ff_hot | 0.093 to 0.094 mV | 0.066 to 0.068 mV | 0.292 to 0.298 mV | 0.316 mV (ss_hot) |
+| residual_sf_cold | sf_cold | 0.093 mV | 0.068 mV | 0.296 mV | 0.314 mV |
+| offset | tt | -0.054 mV | 1.15 mV | 3.49 mV | 3.12 mV |
+| cm_offset | tt | -0.89 mV | 2.55 mV | 8.53 mV | -7.25 mV |
+| cm_offset | ss_cold | -1.36 mV | 2.90 mV | 10.1 mV | -8.56 mV |
+| cm_offset | ff_hot | 1.18 mV | 2.43 mV | 8.46 mV | 8.67 mV |
 
-The step runs of the same sweep printed kick_settled_v at most 0.094 V (ss_hot), and the headroom bench puts kick's 0.3 V at an output common mode 40.6 to 51.3 mV under vcm (below).
+The step runs of the same sweep printed kick_settled_v at most 0.094 V (ss_hot), and the headroom bench puts kick's 0.3 V at an output common mode 40.6 to 51.3 mV under vcm (below). On 168e4cc, with only the core drawn, the same sweep gave 0.304 to 0.307 mV for the residual, 3.61 mV for the offset and 9.79 to 11.5 mV for cm_offset.
 
 ### Supply dips
 
@@ -124,7 +124,10 @@ Known limitations:
 - The output common mode is vdd/2 (0.81 to 0.99 V), not the 0.9 V that the specification names. It is a ratio of the supply, which keeps the tail sinks in saturation at 1.62 V (the tail node sits 0.19 V above ground at ss_cold), and a 0.9 V level made from the bench current and a poly resistor would spread about 14% (design review, R15). The test-mode error is therefore also held with each output driven to 0.9 V.
 - rst_n must stay low until the supply is in range and be asserted again after any dip of the supply below 0.9 V (`make dips`, above). After a power-up hold that ends with the supply still low, or after such a dip, the summing nodes are left low and the pair starved; the start-up device then holds the outputs under vcm, or at some dips swings them rail to rail with the CMFB, until rst_n is pulsed (design review, R19, R24 and R33). The rearm row shows the recovery.
 - The residual holds for a jammer whose step is complete at least 1.15 us before the reset opens (`make arrival`, above). A jammer still ramping when the reset opens is stored only in part.
-- Device quantities are not available in the extracted core, so the OTA's headroom comes from `make headroom`, the headroom bench on the schematic without mismatch. On commit 743411b its smallest vds minus vdsat was 26.4 mV at fs_hot (the load reference XMP1, whose VSD of 0.380 V sits 32 mV under its loads'; the loads themselves 58.7 mV), 88.2 mV at ss_cold and 121 mV at ff_hot, in reset and settled alike, and the reset gate read 0.65 (ff_hot) to 2.37 kohm (ss_cold). kick reached 0.3 V with 0.95 to 1.4 uA into each first-stage output, where the output common mode sat 40.6 to 51.3 mV under vcm. Headroom at fs_hot and at the ss corners stays thin.
+- Device quantities are not available in the extracted core, so the OTA's headroom comes from `make headroom`, the headroom bench on the schematic without mismatch. On commit 743411b, and again on 534876d with the other leaves' schematics as drawn, its smallest vds minus vdsat was 26.4 mV at fs_hot (the load reference XMP1, whose VSD of 0.380 V sits 32 mV under its loads'; the loads themselves 58.7 mV), 88.2 mV at ss_cold and 121 mV at ff_hot, in reset and settled alike, and the reset gate read 0.65 (ff_hot) to 2.37 kohm (ss_cold). kick reached 0.3 V with 0.95 to 1.4 uA into each first-stage output, where the output common mode sat 40.6 to 51.3 mV under vcm. Headroom at fs_hot and at the ss corners stays thin.
+- With every leaf extracted a channel bench's time point costs 2.5 to 3 times what it did with only the core drawn, so `.ci/run` takes about 3900 s of CPU time on an 8-core machine (10 minutes of wall time there). On two cores of a machine 2.5 times slower that is about 82 minutes of CI's 120.
+- Magic's extraction adds the MIM top plate's overlap over its bottom plate to every MIM device, so the extracted Cin, Cf and Miller capacitors read about 4% above the kit's model of the drawn units. The ratios hold; the settled corner reads that much lower.
+- model_agreement is closest to its limit at ff_hot sample 3 (0.744), where the 0.5 us reset leaves that sample near a zero crossing of its settling and the 20% band is only 97 uV wide.
 - Every open item is listed in signoff/pending, which CI prints.
 
 Design failures met on the way are in doc/failures.md and the review findings with their coverage are in doc/design_review.rst.

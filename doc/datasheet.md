@@ -105,11 +105,11 @@ The residual therefore holds for a jammer whose step is complete at least 1.15 u
 
 ### Corner crossings
 
-`make crossed` (commit 168e4cc) ran step, function, powerup, deadstart, testmode, ac and stability once at fifteen crossings of the specification's ranges of process, supply, temperature and passives, step and powerup on two mismatch samples. All 225 row figures were met. The worst of each: residual 0.221 mV, lf_corner 4.05 kHz, hf_corner 1.93 MHz, pm_reset 61.9, pm_settled 81.5, pm_cm 58.8 and pm_test 54.3 degrees, startup 5.56 mV, startup_samples 9.51 mV, kick_off 0.100 V, dead_start 7.56 mV, test_dc_error 0.065 mV and test_dc_error_09v 0.245 mV, with no FM0 half-bit wrong. The worst crossing of the start-up rows, fs at 1.62 V and 85 C with res and cap high, is the project corner fs_hot of the table above. The README lists where each worst figure lies.
+`make crossed` (commit 5845815, every leaf extracted) ran step, function, powerup, deadstart, testmode, ac and stability once at fifteen crossings of the specification's ranges of process, supply, temperature and passives, step and powerup on two mismatch samples. All 225 row figures were met. The worst: residual 0.112 mV, lf_corner 3.88 kHz, hf_corner 1.91 MHz, pm_cm 58.9 degrees, pm_test 54.3 degrees, startup 5.56 mV, startup_samples 9.00 mV, kick_off 0.097 V and dead_start 7.80 mV, each at an fs or sf crossing (README, corner crossings).
 
 ### Mismatch
 
-`make montecarlo` (commit 168e4cc, 100 samples, seed 2) met every row on every sample. abs(mean) + 3 sigma: residual 0.304 to 0.307 mV over the five corners (worst sample 0.309 mV), offset 3.61 mV at tt, cm_offset 9.79 mV at tt, 11.5 mV at ss_cold and 10.9 mV at ff_hot (worst sample 11.2 mV). kick stayed at or below 0.094 V once settled in all 500 step runs, and reaches 0.3 V only with the output common mode 40.6 to 51.3 mV under vcm (`make headroom`, commit 743411b).
+`make montecarlo` (commit bd131ab, every leaf extracted, 100 samples, seed 2) met every row on every sample. abs(mean) + 3 sigma: residual 0.292 to 0.298 mV over the five corners (worst sample 0.316 mV), offset 3.49 mV at tt, cm_offset 8.53 mV at tt, 10.1 mV at ss_cold and 8.46 mV at ff_hot (README, mismatch).
 
 ### Supply dips
 
@@ -202,6 +202,6 @@ Each is a patch under tests/faults/ that `signoff run` applies to a copy of the 
 
 - The noise figure is a .noise estimate at the settled operating point. It ignores the switching, because ngspice has no periodic noise analysis. The kit's poly resistors make no noise in ngspice, so Rf's 4kT/R is added by hand, as the noise deck prints.
 - ngspice drops res_xhigh_po's temperature coefficients, and every deck carries them by defining the kit's sheet-resistance parameter of res_xhigh_po again for the run's temperature (benches/rf_temperature.spice), which reaches every Rf segment of the extracted hp_network.
-- The residual rows run on three fixed mismatch samples a corner. On 100 samples (`make montecarlo`, commit 168e4cc) abs(mean) + 3 sigma was 0.304 to 0.307 mV at the five corners of the residual rows (Mismatch, above).
+- The residual rows run on three fixed mismatch samples a corner. On 100 samples (`make montecarlo`, commit bd131ab) abs(mean) + 3 sigma was 0.292 to 0.298 mV at the five corners of the residual rows (Mismatch, above).
 - The decks that start at their operating point (step, offset, function, testmode, hd3) run the sequencer with a 64-period power-up hold, which the first strobe's count outlasts; the power-up, dead-start and re-arm rows run the product's 256 periods.
 - In the benches the sequencer's clock is an event-driven 16 MHz ring in ngspice's digital domain, and the sequencer's outputs leave 12 ns after the clock edge, more than the transient's largest step, so that Icarus is never asked to go back in time. Before 2319b7c they left 1 ns after it, so the reset now closes and opens 11 ns later in every bench, which moved no row's figure at reset_cycles 63 by more than 1% (the clean-clone runs of 707c434 and 2319b7c).
