@@ -21,7 +21,7 @@ Every analog block is at transistor level and the sequencer is SystemVerilog. Al
 
 ## Results
 
-The figures below are from `signoff run signoff/rishold.toml` in `.ci/run` on a clean clone of commit bd131ab with an empty HOME (its spec/table.md and spec/values.csv), with all five analog leaves extracted (C only). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C), sf_cold (sf, 1.62 V, -40 C, res and cap high) and fs_hot (fs, 1.62 V, 85 C, res and cap high, the worst crossing of the output common mode), with three fixed mismatch samples a corner for the residual, the model and the start-up rows, and 30 at tt (offset, cm_offset) and at ss_cold and ff_hot (cm_offset). On an 8-core machine `.ci/run` took 3939 s of CPU time and 609 s of wall time there (1434 s and 220 s on 66212db, with only the core drawn). Every row of signoff/rishold.toml was met, and the same run gave SIGNOFF PASS on signoff/core.toml, hp_network.toml, test_mux.toml, switch_driver.toml and bias.toml (DRC, LVS, extraction and each leaf's own row). doc/datasheet.md has every row with its source (extracted, model, RTL or flow), the model's figures and records, and the curves.
+The figures below are from `signoff run signoff/rishold.toml` in `.ci/run` on a clean clone of commit 5b3875d with an empty HOME (its spec/table.md and spec/values.csv), with all five analog leaves extracted (C only). The clean-clone run of bd131ab gave the same figures to the digits shown, except the stability margins, which moved by under 0.01 degrees with the stability deck's gmin. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C), sf_cold (sf, 1.62 V, -40 C, res and cap high) and fs_hot (fs, 1.62 V, 85 C, res and cap high, the worst crossing of the output common mode), with three fixed mismatch samples a corner for the residual, the model and the start-up rows, and 30 at tt (offset, cm_offset) and at ss_cold and ff_hot (cm_offset). On an 8-core machine `.ci/run` took 3700 s of CPU time and 573 s of wall time there (3939 s and 609 s for bd131ab, 1434 s and 220 s for 66212db with only the core drawn). Every row of signoff/rishold.toml was met, and the same run gave SIGNOFF PASS on signoff/core.toml, hp_network.toml, test_mux.toml, switch_driver.toml and bias.toml (DRC, LVS, extraction and each leaf's own row). doc/datasheet.md has every row with its source (extracted, model, RTL or flow), the model's figures and records, and the curves.
 
 | Row | Limit | Typical (tt) | Worst | Where |
 |---|---|---|---|---|
@@ -125,7 +125,7 @@ Known limitations:
 - rst_n must stay low until the supply is in range and be asserted again after any dip of the supply below 0.9 V (`make dips`, above). After a power-up hold that ends with the supply still low, or after such a dip, the summing nodes are left low and the pair starved; the start-up device then holds the outputs under vcm, or at some dips swings them rail to rail with the CMFB, until rst_n is pulsed (design review, R19, R24 and R33). The rearm row shows the recovery.
 - The residual holds for a jammer whose step is complete at least 1.15 us before the reset opens (`make arrival`, above). A jammer still ramping when the reset opens is stored only in part.
 - Device quantities are not available in the extracted core, so the OTA's headroom comes from `make headroom`, the headroom bench on the schematic without mismatch. On commit 743411b, and again on 534876d with the other leaves' schematics as drawn, its smallest vds minus vdsat was 26.4 mV at fs_hot (the load reference XMP1, whose VSD of 0.380 V sits 32 mV under its loads'; the loads themselves 58.7 mV), 88.2 mV at ss_cold and 121 mV at ff_hot, in reset and settled alike, and the reset gate read 0.65 (ff_hot) to 2.37 kohm (ss_cold). kick reached 0.3 V with 0.95 to 1.4 uA into each first-stage output, where the output common mode sat 40.6 to 51.3 mV under vcm. Headroom at fs_hot and at the ss corners stays thin.
-- With every leaf extracted a channel bench's time point costs 2.5 to 3 times what it did with only the core drawn, so `.ci/run` takes about 3900 s of CPU time on an 8-core machine (10 minutes of wall time there). On two cores of a machine 2.5 times slower that is about 82 minutes of CI's 120.
+- With every leaf extracted a channel bench's time point costs 2.5 to 3 times what it did with only the core drawn, so `.ci/run` takes 3700 to 3940 s of CPU time on an 8-core machine (about 10 minutes of wall time there). On two cores of a machine 2.5 times slower that is about 77 to 82 minutes of CI's 120.
 - Magic's extraction adds the MIM top plate's overlap over its bottom plate to every MIM device, so the extracted Cin, Cf and Miller capacitors read about 4% above the kit's model of the drawn units. The ratios hold; the settled corner reads that much lower.
 - model_agreement is closest to its limit at ff_hot sample 3 (0.744), where the 0.5 us reset leaves that sample near a zero crossing of its settling and the 20% band is only 97 uV wide.
 - Every open item is listed in signoff/pending, which CI prints.
@@ -134,7 +134,7 @@ Design failures met on the way are in doc/failures.md and the review findings wi
 
 ## Setting up and running
 
-The project needs the `signoff` command, which judges every row of the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails is on the pending list. The machine must also have ngspice 45 with its d_cosim and Icarus VPI, Icarus Verilog, Magic and netgen (for the core's layout and its checks), the sky130A kit under PDK_ROOT, OpenROAD with yosys and OpenROAD-flow-scripts in FLOW_HOME (for the sequencer's flow), GNU make and Python 3. The Python packages (numpy, scipy, matplotlib, pytest and gdstk) are installed from PyPI by make itself when an import fails.
+The project needs the `signoff` command, which judges every row of the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails is on the pending list. The machine must also have ngspice 45 with its d_cosim and Icarus VPI, Icarus Verilog, Magic and netgen (for the leaves' layouts and their checks), the sky130A kit under PDK_ROOT, OpenROAD with yosys and OpenROAD-flow-scripts in FLOW_HOME (for the sequencer's flow), GNU make and Python 3. The Python packages (numpy, scipy, matplotlib, pytest and gdstk) are installed from PyPI by make itself when an import fails.
 
 On a fresh machine, from the repository's root:
 

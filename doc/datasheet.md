@@ -31,7 +31,7 @@ Rishold is the receive-baseband offset canceller for the I channel of a mobile U
 
 ## Characteristics
 
-Every figure below is from `.ci/run` on a clean clone of commit bd131ab with an empty HOME, which ran `signoff run` on every configuration in signoff/. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low), sf_cold (sf, 1.62 V, -40 C, res and cap high) and fs_hot (fs, 1.62 V, 85 C, res and cap high). Rows on mismatch samples use the locked fixed seeds. The Source column says what was simulated:
+Every figure below is from `.ci/run` on a clean clone of commit 5b3875d with an empty HOME, which ran `signoff run` on every configuration in signoff/ (the run of bd131ab gave the same figures to the digits shown). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap high), ff_hot (1.98 V, 85 C, res and cap low), sf_cold (sf, 1.62 V, -40 C, res and cap high) and fs_hot (fs, 1.62 V, 85 C, res and cap high). Rows on mismatch samples use the locked fixed seeds. The Source column says what was simulated:
 
 - **extracted**: the whole channel in ngspice with its five analog leaves (core, hp_network, test_mux, switch_driver and bias) drawn and extracted (C only), the routes between them estimated from the floorplan, and the kit's buffers from their SPICE netlist.
 - **model**: the Python model, with parameters fitted to block runs of the same corner and sample.
@@ -158,7 +158,7 @@ Long records on the model, which `make model-records` makes, are from its run on
 
 - **Residual against reset length (300 mV step):** at tt, 84.7 mV at reset_cycles 3, 29.2 mV at 5, 5.68 mV at 7, 0.282 mV at 11, and under 1 uV from 23 on. At ss_hot, 128 mV at 3, 31.3 mV at 7, 1.33 mV at 11, 2.58 mV at 15 (the loop undershoots), and 0.083 mV at 23. Every setting from 9 (tt) or 18 (ss_hot) met 1 mV.
 - **Steps of each sign and size at reset_cycles 63:** every step from -300 to +300 mV left the same residual as no step. At reset_cycles 7 the residual at tt was 0.095 mV for 50 mV, 0.19 mV for 100 mV, 0.045 mV for 200 mV (near a zero crossing of the settling) and 5.68 mV for 300 mV, and at ss_hot 0.91, 1.82, 4.6 and 31.3 mV, the same within 1% for either sign.
-- **FM0 eye:** the 40 kbps eye 20 us after CW-on was 99.9 to 100.2% of the settled eye at the six corners (eye_model row of the clean-clone run of bd131ab above).
+- **FM0 eye:** the 40 kbps eye 20 us after CW-on was 99.9 to 100.2% of the settled eye at the six corners (eye_model row of the clean-clone run of 5b3875d above).
 
 ## Curves
 
@@ -187,7 +187,7 @@ The step plots (the tt plot from the three tt samples) and the pass band plot in
 
 ## Planted faults
 
-Each is a patch under tests/faults/ that `signoff run` applies to a copy of the project. In the clean-clone run of bd131ab every one turned its row, test or LVS from pass to fail.
+Each is a patch under tests/faults/ that `signoff run` applies to a copy of the project. In the clean-clone run of 5b3875d every one turned its row, test or LVS from pass to fail.
 
 | Fault | Row that catches it |
 |---|---|
