@@ -17,7 +17,7 @@ Xdut iref vcm nbias ncas pbias vdd 0 bias
 
 * LOAD REFERENCE
 * the core's XMP1 (ten PMOS units) at its 40 uA holds pbias
-XMP1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=6 m=10 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMP1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=6 m=10 mult=10 ad=2.61 as=2.61 pd=18.58 ps=18.58
 Ipbias pbias 0 40u
 
 * CORE GATES
@@ -25,18 +25,18 @@ Ipbias pbias 0 40u
 * sources on the tails; ncas: XM7P/N; pbias: the loads XM3P/N (eight units)
 Vsink sink 0 0.3
 Vout out 0 0.9
-XMS sink nbias 0 0 sky130_fd_pr__nfet_01v8 w=12 l=5 m=40 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS sink nbias 0 0 sky130_fd_pr__nfet_01v8 w=12 l=5 m=40 mult=40 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMK sink nbias 0 0 sky130_fd_pr__nfet_01v8 w=6.7 l=5 ad=1.943 as=1.943 pd=13.98 ps=13.98
-XMV out vcm sink 0 sky130_fd_pr__nfet_01v8_lvt w=14 l=1.5 m=5 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMC out ncas sink 0 sky130_fd_pr__nfet_01v8 w=8.8 l=0.5 m=2 ad=2.552 as=2.552 pd=18.18 ps=18.18
-XML out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=6 m=8 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMV out vcm sink 0 sky130_fd_pr__nfet_01v8_lvt w=14 l=1.5 m=5 mult=5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMC out ncas sink 0 sky130_fd_pr__nfet_01v8 w=8.8 l=0.5 m=2 mult=2 ad=2.552 as=2.552 pd=18.18 ps=18.18
+XML out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=6 m=8 mult=8 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * WIRE LOAD
-* the channel's estimates for the routes to the core
-Cw_vcm vcm 0 20f
-Cw_nbias nbias 0 20f
-Cw_ncas ncas 0 20f
-Cw_pbias pbias 0 20f
+* the channel's routes to the core, as spice/rishold.spice has them
+Cw_vcm vcm 0 18f
+Cw_nbias nbias 0 9f
+Cw_ncas ncas 0 11f
+Cw_pbias pbias 0 25f
 
 .control
 set num_threads=1

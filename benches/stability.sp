@@ -134,7 +134,7 @@ foreach state 1 2 3 4 5
   * OPERATING POINT
   * A wrong or dead operating point would give margins of a circuit that does not exist. Where
   * the first point is off its branch, a transient operating point and then source stepping are
-  * tried, with the limits of benches/op_start.spice. gmin is 0.1 nS in every state (set below),
+  * tried, with the limits of benches/op_start.spice. gmin is 0.1 nS in every state (set at the top),
   * because with ngspice's 1 pS Newton put the released summing nodes on res_xhigh_po's false
   * branch at ss_hot (2.5 V), which 100 us of transient cannot charge back through Rf, and at ff,
   * 1.98 V, 85 C with res high its gmin stepping overflowed Rf's body expression, an error that

@@ -13,10 +13,10 @@ Rinp inp_source inp 200
 Rinn inn_source inn 200
 
 * INPUT CAPACITORS
-* ten 5 pF units a side to the summing node, which the OTA holds at vdd/2
+* twenty 2.5 pF units a side to the summing node, as hp_network has them, which the OTA holds at vdd/2
 Vsum sum 0 {vdd / 2}
-XCinp sum xinp sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 m=10
-XCinn sum xinn sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 m=10
+XCinp sum xinp sky130_fd_pr__cap_mim_m3_1 w=35.165 l=35.165 m=20
+XCinn sum xinn sky130_fd_pr__cap_mim_m3_1 w=35.165 l=35.165 m=20
 
 * TESTER
 Rpad_inp test_inp 0 1meg

@@ -109,5 +109,6 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **False released point in core_gbw.** With the divider in twenty segments, the core's gain-bandwidth deck found an operating point at ss_hot only through ngspice's own transient fallback, 72 mV under vcm with a gain of nine, and the row read 0.023 MHz. The deck now checks the output common mode against vcm and tries source stepping and then a 100 us transient operating point, which finds the point (21.5 MHz).
 - **False released point in the stability deck.** At ss_hot Newton put the released summing nodes on res_xhigh_po's false branch (2.5 V), and a 100 us transient operating point cannot charge them through Rf's 0.6 ms, so the deck stopped with the outputs 68 mV low. Nodesets on Rf's inner nodes did not help; a gmin of 0.1 nS finds the point. A 5 ms transient operating point also did, in 3 minutes a state. Then `make crossed` found the deck voided at ff, 1.98 V, 85 C with res high, where the first operating point of state 5 overflowed Rf's body expression during gmin stepping (an ngspice error, although the point was then found), so the deck now runs every state at 0.1 nS.
 - **A point found and lost again.** At ss, 1.62 V, -40 C with res low the ac deck's first point put the summing nodes at 2.7 V; source stepping then found a point that passed the branch check, and the deck's own next operating point, with the same options, was back on the false branch, with the channel's gain at 3e-8. benches/op_start.spice now tries the 0.1 nS gmin before source stepping, and the crossing reads 2.91 kHz and 2.54 MHz.
+- **Headroom trip sweep off its branch.** With the drawn leaves' schematics (the segmented divider, the resized switch driver) the headroom bench's trip sweep left its branch at tt at 0.95 uA a side, 1.73 V from vcm, and stopped; with either of the old netlists it did not. The released point and each sweep step now try the 0.1 nS gmin before they fail, and `make headroom` gives 743411b's figures at the six corners.
 - **Model fit in a local minimum.** With every leaf extracted the model's short-reset residual at ff_hot sample 3 read 0.381 mV against the transistors' 0.487 mV, an agreement of 1.08. Started from Cx = 1 pF in place of 5 pF the same fit ended at a lower cost and 0.444 mV. The fit now starts from 1, 3 and 5 pF and keeps the lowest cost; over the twelve sampled runs of that CI run (refitted from their saved block runs) the worst agreement went from 1.08 to 0.44.
 - **Extracted MIM units read 4% high.** Magic's extraction adds the met4 plate's overlap and fringe over the met3 plate to each MIM device, about 108 fF on a 2.5 pF unit, so the extracted Cin is 52.0 pF against 49.9 pF. The ratio holds, but Rf Cf rises with it and lf_corner at ff_hot fell from 4.04 to 3.87 kHz. The core's Miller and cboost units carry the same addition. It is left as extracted.
