@@ -3,9 +3,9 @@ from pathlib import Path
 
 import gdstk
 
-from draw import (BUILD, CLEARANCE, COLUMN, COLUMN_PITCH, DEVICE_GAP, LABEL, LEFT_MARGIN, MET1, MET2, MET3, MET4,
-                  NWELL, RING, RPM, STUB, TRACK, TRACK_PITCH, Row, generate, mim, place_mos, rect, tap_contact,
-                  tap_strip, via1, via2, via3, wide_resistor)
+from draw import (BUILD, CLEARANCE, COLUMN_PITCH, DEVICE_GAP, LEFT_MARGIN, MET1, MET2, MET3, MET4,
+                  NWELL, RING, RPM, STUB, TRACK, TRACK_PITCH, Row, bus_column, generate, loose_tracks, mim,
+                  place_mos, rect, tap_contact, tap_strip, via1, via3, wide_resistor)
 
 # DEVICE KINDS
 # name: (kit device, w per finger, l, fingers)
@@ -170,7 +170,6 @@ def build(path):
     # CAPACITORS
     # XCF and XCVCM beside XMP4. Their bottom plates join on met3 and reach the vss column at XCF's middle.
     # Each top plate leaves on met4 near its top edge for its own column, XCVCM's above XCF.
-    label = LABEL[MET3]
     column_x = {net: -2.0 - n * COLUMN_PITCH for n, net in enumerate(BUS)}
     cap_x = rows[2].right + CAP_GAP
     cap_y = well[1] + 0.6
@@ -188,17 +187,9 @@ def build(path):
 
     # BUS
     for net in BUS:
-        x = column_x[net]
         ys = [yt for yt, *_ in tracks.get(net, [])] + plates.get(net, [])
-        rect(top, MET3, x - COLUMN / 2, min(ys) - 0.4, x + COLUMN / 2, max(ys) + 0.4)
-        for yt, _, x_to in tracks.get(net, []):
-            rect(top, MET2, x, yt - TRACK / 2, x_to, yt + TRACK / 2)
-            via2(top, x, yt)
-        top.add(gdstk.Label(net, (x, (min(ys) + max(ys)) / 2), layer=label[0], texttype=label[1]))
-    for net, spans in tracks.items():
-        if net not in BUS:
-            for yt, x_from, x_to in spans:
-                rect(top, MET2, x_from, yt - TRACK / 2, x_to, yt + TRACK / 2)
+        bus_column(top, net, column_x[net], tracks.get(net, []), extra=plates.get(net, []), label_y=(min(ys) + max(ys)) / 2)
+    loose_tracks(top, tracks, BUS)
 
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import gdstk
 
-from draw import (BUILD, COLUMN, COLUMN_PITCH, LABEL, MET2, MET3, MET4, NWELL, TRACK, Row, Stack, generate, mim,
+from draw import (BUILD, COLUMN_PITCH, MET3, MET4, NWELL, Row, Stack, bus_column, generate, loose_tracks, mim,
                   place_row, rect, tie_rings, via2, via3)
 
 # DEVICE KINDS
@@ -221,19 +221,9 @@ def build(path):
     named = [*PORTS, *PROBED]
     bussed = [net for net in dict.fromkeys([*named, *tracks]) if net in tracks and (net in named or len(tracks[net]) > 1)]
     for n, net in enumerate(bussed):
-        x = -2.0 - n * COLUMN_PITCH
         ys = [yt for yt, *_ in tracks[net]]
-        rect(top, MET3, x - COLUMN / 2, min(ys) - 0.4, x + COLUMN / 2, max(ys) + 0.4)
-        for yt, x_from, x_to in tracks[net]:
-            rect(top, MET2, x, yt - TRACK / 2, x_to, yt + TRACK / 2)
-            via2(top, x, yt)
-        if net in named:
-            label = LABEL[MET3]
-            top.add(gdstk.Label(net, (x, (min(ys) + max(ys)) / 2), layer=label[0], texttype=label[1]))
-    for net, spans in tracks.items():
-        if net not in bussed:
-            for yt, x_from, x_to in spans:
-                rect(top, MET2, x_from, yt - TRACK / 2, x_to, yt + TRACK / 2)
+        bus_column(top, net, -2.0 - n * COLUMN_PITCH, tracks[net], label_y=(min(ys) + max(ys)) / 2 if net in named else None)
+    loose_tracks(top, tracks, bussed)
 
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))

@@ -371,3 +371,27 @@ class Stack:
                 y += RING
             previous, previous_base = row, base
         return y, previous, previous_base
+
+
+# BUS
+def bus_column(top, net, x, spans, ends=None, extra=(), label_y=None):
+    """A met3 column at x joining a net's met2 tracks (y, x_from, x_to), from 0.4 um past its outer
+    tracks or other points (extra) unless ends are given, with the net's label at label_y."""
+    ys = [yt for yt, *_ in spans] + list(extra)
+    y0, y1 = ends if ends else (min(ys) - 0.4, max(ys) + 0.4)
+    rect(top, MET3, x - COLUMN / 2, y0, x + COLUMN / 2, y1)
+    for yt, x_from, x_to in spans:
+        rect(top, MET2, min(x, x_from), yt - TRACK / 2, max(x, x_to), yt + TRACK / 2)
+        via2(top, x, yt)
+    if label_y is not None:
+        layer = LABEL[MET3]
+        top.add(gdstk.Label(net, (x, label_y), layer=layer[0], texttype=layer[1]))
+    return y0, y1
+
+
+def loose_tracks(top, tracks, bussed):
+    """The met2 tracks of nets that no bus column joins."""
+    for net, spans in tracks.items():
+        if net not in bussed:
+            for yt, x_from, x_to in spans:
+                rect(top, MET2, x_from, yt - TRACK / 2, x_to, yt + TRACK / 2)

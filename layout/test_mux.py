@@ -3,8 +3,8 @@ from pathlib import Path
 
 import gdstk
 
-from draw import (BUILD, COLUMN, COLUMN_PITCH, DEVICE_GAP, LABEL, MET2, MET3, NWELL, RING, TRACK, Row, Stack,
-                  generate, place_mos, rect, tie_rings, via2)
+from draw import (BUILD, COLUMN_PITCH, DEVICE_GAP, NWELL, RING, Row, Stack, bus_column, generate,
+                  loose_tracks, place_mos, rect, tie_rings)
 
 # DEVICE KINDS
 # name: (kit device, w per finger, l, fingers)
@@ -115,18 +115,9 @@ def build(path):
             y0 = 0.0
         elif edge == "top":
             y1 = height
-        rect(top, MET3, x - COLUMN / 2, y0, x + COLUMN / 2, y1)
-        for yt, x_from, x_to in tracks[net]:
-            rect(top, MET2, min(x, x_from), yt - TRACK / 2, max(x, x_to), yt + TRACK / 2)
-            via2(top, x, yt)
-        if edge:
-            label_y = {"bottom": y0 + 0.3, "top": y1 - 0.3}.get(edge, (y0 + y1) / 2)
-            label = LABEL[MET3]
-            top.add(gdstk.Label(net, (x, label_y), layer=label[0], texttype=label[1]))
-    for net, spans in tracks.items():
-        if net not in columns:
-            for yt, x_from, x_to in spans:
-                rect(top, MET2, x_from, yt - TRACK / 2, x_to, yt + TRACK / 2)
+        label_y = {"bottom": y0 + 0.3, "top": y1 - 0.3}.get(edge, (y0 + y1) / 2) if edge else None
+        bus_column(top, net, x, tracks[net], ends=(y0, y1), label_y=label_y)
+    loose_tracks(top, tracks, columns)
 
     loose = [net for net, spans in tracks.items() if len(spans) > 1 and net not in columns]
     if loose:
