@@ -68,7 +68,7 @@ The schematic figures of the leaf rows are those that their designers ran with `
 
 ### Jammer arrival
 
-`make arrival JOBS=8` on commit 168e4cc, with only the core drawn (not run again on the drawn channel), ran the step bench at tt and ss_hot on three samples with the step's start swept from 1.2 us before CW-on to 3.8 us after it (100 ns edges) and with ramps of 1, 3 and 5 us from CW-on. The reset opened 4.149 us after CW-on. Every sample met 1 mV for a step complete 1.15 us or more before the reset opened (0.65 us at tt). The misses: at ss_hot a step complete 1.05 us before the opening left 1.05 and 1.02 mV on samples 1 and 2 (0.78 mV on sample 3), 0.65 us before it 5.8 to 6.1 mV, and 0.25 us before it 138 mV; at tt 0.45 us before it 12.0 to 12.5 mV. A 5 us ramp from CW-on left 53.7 to 58.5 mV at both corners. Its table is build/arrival/table.md.
+`make arrival JOBS=8` on commit d67f3f9, with all five analog leaves extracted, ran the step bench at tt and ss_hot on three samples with the step's start swept from 1.2 us before CW-on to 3.8 us after it (100 ns edges) and with ramps of 1, 3 and 5 us from CW-on. The reset opened 4.149 us after CW-on. Every sample met 1 mV for a step complete 0.85 us or more before the reset opened (0.65 us at tt, where the worst sample read 0.98 mV). The misses: at ss_hot a step complete 0.65 us before the opening left 9.2 to 9.4 mV and 0.25 us before it 143 mV; at tt 0.45 us before it 16.3 to 16.7 mV. The residual does not fall steadily with the margin: at ss_hot a step complete 1.05 us before the opening left up to 0.84 mV, and 0.85 us before it 0.20 mV. A 5 us ramp from CW-on left 54.6 to 59.4 mV at both corners. Its table is build/arrival/table.md. On 168e4cc, with only the core drawn, the same sweep needed 1.15 us.
 
 ### Corner crossings
 
@@ -108,22 +108,22 @@ The step runs of the same sweep printed kick_settled_v at most 0.094 V (ss_hot),
 
 ### Supply dips
 
-`make dips JOBS=8` on commit 168e4cc, with only the core drawn (not run again on the drawn channel), dipped the supply and the reference's supply while the channel was released (after the CW-on reset), with 0.5 us edges, to 0, 0.3, 0.5, 0.7, 0.9 and 1.2 V for 1, 3, 10 and 30 us, at ss_cold, ff_hot, fs_hot and sf_cold, with rst_n held high. A point recovered when, 20 us after the supply was back, the output common mode lay within 20 mV of vcm with kick at most 0.3 V. Its table is build/dips/table.md.
+`make dips JOBS=8` on commit d67f3f9, with all five analog leaves extracted, dipped the supply and the reference's supply while the channel was released (after the CW-on reset), with 0.5 us edges, to 0, 0.3, 0.5, 0.7, 0.9 and 1.2 V for 1, 3, 10 and 30 us, at ss_cold, ff_hot, fs_hot and sf_cold, with rst_n held high. A point recovered when, 20 us after the supply was back, the output common mode lay within 20 mV of vcm with kick at most 0.3 V. Its table is build/dips/table.md.
 
 | Corner | Not recovered by itself (every point at or below the level, for that length or longer) |
 |---|---|
 | ss_cold | 0 V for 1 us; 0.3 V for 10 us |
-| ff_hot | 0 V for 1 us; 0.5 V for 3 us |
+| ff_hot | 0 V for 1 us; 0.3 V for 3 us; 0.5 V for 10 us |
 | fs_hot | 0.5 V for 1 us; 0.7 V for 10 us |
 | sf_cold | 0 V for 3 us (0 V for 1 us recovered) |
 
-Every dip that stayed at 0.9 V or above recovered at the four corners, and so did 0.7 V for up to 3 us. Where a dip was not recovered from, the 2.8 pF integrator on kick held the outputs 21 to 66 mV under vcm at most points, but at 8 of the 96 points kick and the CMFB still swung them by more than 0.1 V (rail to rail at most): 0 V for 3 us at ss_cold and ff_hot, 0.3 V for 30 us at ss_cold, 0.3 V for 3 and 10 us and 0.5 V for 30 us at ff_hot, and 0 V for 10 and 30 us at sf_cold. The same sweep on c8add1e, before the integrator, swung at 24 of the 72 points at ss_cold, ff_hot and fs_hot. A scratch run of that netlist at ss_cold (0 V for 10 us, schematic, not kept) was still 36 mV low, no longer swinging, 1.5 ms after the supply came back, as Rf brought the summing nodes back.
+Every dip that stayed at 0.9 V or above recovered at the four corners, and so did 0.7 V for up to 3 us. Where a dip was not recovered from, the 2.8 pF integrator on kick held the outputs 22 to 66 mV under vcm at most points, but at 8 of the 96 points kick and the CMFB still swung them by more than 0.1 V (rail to rail at most): 0 V for 3 us at ss_cold and ff_hot, 0.3 V for 30 us at ss_cold, 0.3 V for 3 and 10 us and 0.5 V for 30 us at ff_hot, and 0 V for 10 and 30 us at sf_cold. The same sweep on 168e4cc, with only the core drawn, swung at the same 8 points; it differed only at ff_hot, where 0.5 V for 3 us was then not recovered and is now (19.5 mV). On c8add1e, before the integrator, 24 of the 72 points at ss_cold, ff_hot and fs_hot swung. A scratch run of that netlist at ss_cold (0 V for 10 us, schematic, not kept) was still 36 mV low, no longer swinging, 1.5 ms after the supply came back, as Rf brought the summing nodes back.
 
 Known limitations:
 
 - The output common mode is vdd/2 (0.81 to 0.99 V), not the 0.9 V that the specification names. It is a ratio of the supply, which keeps the tail sinks in saturation at 1.62 V (the tail node sits 0.19 V above ground at ss_cold), and a 0.9 V level made from the bench current and a poly resistor would spread about 14% (design review, R15). The test-mode error is therefore also held with each output driven to 0.9 V.
 - rst_n must stay low until the supply is in range and be asserted again after any dip of the supply below 0.9 V (`make dips`, above). After a power-up hold that ends with the supply still low, or after such a dip, the summing nodes are left low and the pair starved; the start-up device then holds the outputs under vcm, or at some dips swings them rail to rail with the CMFB, until rst_n is pulsed (design review, R19, R24 and R33). The rearm row shows the recovery.
-- The residual holds for a jammer whose step is complete at least 1.15 us before the reset opens (`make arrival`, above). A jammer still ramping when the reset opens is stored only in part.
+- The residual holds for a jammer whose step is complete at least 0.85 us before the reset opens (`make arrival`, above). A jammer still ramping when the reset opens is stored only in part.
 - Device quantities are not available in the extracted core, so the OTA's headroom comes from `make headroom`, the headroom bench on the schematic without mismatch. On commit 743411b, and again on 534876d with the other leaves' schematics as drawn, its smallest vds minus vdsat was 26.4 mV at fs_hot (the load reference XMP1, whose VSD of 0.380 V sits 32 mV under its loads'; the loads themselves 58.7 mV), 88.2 mV at ss_cold and 121 mV at ff_hot, in reset and settled alike, and the reset gate read 0.65 (ff_hot) to 2.37 kohm (ss_cold). kick reached 0.3 V with 0.95 to 1.4 uA into each first-stage output, where the output common mode sat 40.6 to 51.3 mV under vcm. Headroom at fs_hot and at the ss corners stays thin.
 - With every leaf extracted a channel bench's time point costs 2.5 to 3 times what it did with only the core drawn, so `.ci/run` takes 3700 to 3940 s of CPU time on an 8-core machine (about 10 minutes of wall time there). On two cores of a machine 2.5 times slower that is about 77 to 82 minutes of CI's 120.
 - Magic's extraction adds the MIM top plate's overlap over its bottom plate to every MIM device, so the extracted Cin, Cf and Miller capacitors read about 4% above the kit's model of the drawn units. The ratios hold; the settled corner reads that much lower.

@@ -26,7 +26,7 @@ Rishold is the receive-baseband offset canceller for the I channel of a mobile U
 - A strobe one clock period wide is captured, because it always spans one rising edge. The sequencer's bench checks this case and every phase of the strobe against the clock.
 - test passes a two-flop synchroniser, cleared with the sequencer's other synchronisers, so a change of test reaches test_out_en on the third rising clock edge after it (125 to 187.5 ns at 16 MHz). test_out_en is the synchronised test and not reset, registered. It falls on the edge that closes the reset and rises one period after the reset opens, so the test pads and the extra Miller capacitance (cboost) are never connected during a reset. test and reset_cycles are static pins, set before cw_on is strobed and held while the count runs: the tester selects the mode first and then strobes cw_on.
 - rst_n must stay low until the supply is in range, and must be asserted again after any dip of the supply below 0.9 V while the channel runs. Every dip swept that stayed at 0.9 V or above (1 to 30 us) left the channel back within 20 mV of its common mode 20 us later by itself, and so did dips to 0.7 V of up to 3 us; deeper or longer ones did not at some corner (supply dips, below). If the power-up hold ends while the supply is still low, or after such a dip, the summing nodes are left near 0.3 to 0.5 V and the input pair starved: the start-up device then holds the outputs 20 to 70 mV under vcm, or after some dips swings them rail to rail with the CMFB, and a CW-on reset is too short to bring the summing nodes back. An rst_n pulse once the supply is up recovers the channel through the next 16 us hold (rearm row).
-- The residual row holds for a jammer that has completed its step at least 1.15 us before the reset opens (about 3 us after CW-on at reset_cycles 63). A step that is still moving when the reset opens is stored only in part (see the arrival table below).
+- The residual row holds for a jammer that has completed its step at least 0.85 us before the reset opens (about 3.3 us after CW-on at reset_cycles 63). A step that is still moving when the reset opens is stored only in part (see the arrival table below).
 - The output common mode is vdd/2 (0.81 to 0.99 V). It is a ratio of the supply, which keeps the tail sinks in saturation at 1.62 V; a 0.9 V level made from the bench current and a poly resistor would spread about 14%.
 
 ## Characteristics
@@ -86,22 +86,23 @@ Every configuration ended with SIGNOFF PASS. Each leaf's DRC is clean and its LV
 
 ### Jammer arrival
 
-The residual row holds for a step at the strobe. `make arrival` (commit 168e4cc with only the core drawn, not run again on the drawn channel; tt and ss_hot, three samples) swept the step's start and its ramp time against the reset, which opened 4.149 us after CW-on:
+The residual row holds for a step at the strobe. `make arrival` (commit d67f3f9, every leaf extracted; tt and ss_hot, three samples) swept the step's start and its ramp time against the reset, which opened 4.149 us after CW-on:
 
 | Step complete before the reset opens | tt, worst sample | ss_hot, worst sample |
 |---|---|---|
-| 4.05 us (step at CW-on) | 0.210 mV | 0.215 mV |
-| 1.65 us | 0.213 mV | 0.188 mV |
-| 1.25 us | 0.190 mV | 0.544 mV |
-| 1.15 us (3 us ramp from CW-on) | 0.207 mV | 0.192 mV |
-| 1.05 us | 0.293 mV | 1.054 mV, missed (1.02 mV on a second sample) |
-| 0.85 us | 0.662 mV | 0.990 mV |
-| 0.65 us | 0.371 mV | 6.15 mV, missed |
-| 0.45 us | 12.5 mV, missed | 48.0 mV, missed |
-| 0.25 us | 90.8 mV, missed | 138 mV, missed |
-| ramp still running 0.85 us after the opening (5 us ramp) | 54.0 mV, missed | 58.5 mV, missed |
+| 4.05 us (step at CW-on) | 0.169 mV | 0.172 mV |
+| 1.65 us | 0.168 mV | 0.214 mV |
+| 1.45 us | 0.173 mV | 0.313 mV |
+| 1.25 us | 0.204 mV | 0.547 mV |
+| 1.15 us (3 us ramp from CW-on) | 0.172 mV | 0.183 mV |
+| 1.05 us | 0.323 mV | 0.835 mV |
+| 0.85 us | 0.507 mV | 0.199 mV |
+| 0.65 us | 0.976 mV | 9.36 mV, missed |
+| 0.45 us | 16.7 mV, missed | 55.9 mV, missed |
+| 0.25 us | 99.4 mV, missed | 144 mV, missed |
+| ramp still running 0.85 us after the opening (5 us ramp) | 54.8 mV, missed | 59.4 mV, missed |
 
-The residual therefore holds for a jammer whose step is complete at least 1.15 us before the reset opens, that is within about 3 us of CW-on at reset_cycles 63.
+The residual therefore holds for a jammer whose step is complete at least 0.85 us before the reset opens, that is within about 3.3 us of CW-on at reset_cycles 63. With only the core drawn (168e4cc) the same sweep needed 1.15 us.
 
 ### Corner crossings
 
@@ -113,18 +114,18 @@ The residual therefore holds for a jammer whose step is complete at least 1.15 u
 
 ### Supply dips
 
-`make dips` (commit 168e4cc with only the core drawn, not run again on the drawn channel) dipped the supply, with 0.5 us edges, while the channel was released, at ss_cold, ff_hot, fs_hot and sf_cold. Recovered means within 20 mV of its common mode, with kick at most 0.3 V, 20 us after the supply came back:
+`make dips` (commit d67f3f9, every leaf extracted) dipped the supply, with 0.5 us edges, while the channel was released, at ss_cold, ff_hot, fs_hot and sf_cold. Recovered means within 20 mV of its common mode, with kick at most 0.3 V, 20 us after the supply came back:
 
 | Dip level | 1 us | 3 us | 10 us | 30 us |
 |---|---|---|---|---|
 | 0 V | not at ss_cold, ff_hot, fs_hot | not at any | not at any | not at any |
 | 0.3 V | not at fs_hot | not at ff_hot, fs_hot | not at ss_cold, ff_hot, fs_hot | not at ss_cold, ff_hot, fs_hot |
-| 0.5 V | not at fs_hot | not at ff_hot, fs_hot | not at ff_hot, fs_hot | not at ff_hot, fs_hot |
+| 0.5 V | not at fs_hot | not at fs_hot | not at ff_hot, fs_hot | not at ff_hot, fs_hot |
 | 0.7 V | recovered | recovered | not at fs_hot | not at fs_hot |
 | 0.9 V | recovered | recovered | recovered | recovered |
 | 1.2 V | recovered | recovered | recovered | recovered |
 
-Hence the rst_n condition above. Where a dip was not recovered from, the outputs were held 21 to 66 mV under vcm, except at 8 of the 96 points, where the start-up device and the CMFB swung them by more than 0.1 V (design review, R33; signoff/pending).
+Hence the rst_n condition above. Where a dip was not recovered from, the outputs were held 22 to 66 mV under vcm, except at 8 of the 96 points (the same 8 as on 168e4cc with only the core drawn), where the start-up device and the CMFB swung them by more than 0.1 V (design review, R33; signoff/pending).
 
 ## Model
 
