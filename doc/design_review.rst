@@ -567,13 +567,13 @@ Review of the drawn channel
 R25 and R28 came from a reading of the work order for drawing hp_network, test_mux,
 switch_driver and bias. Their figures are from ``.ci/run`` on a clean clone of 5b3875d with an
 empty HOME, which ran ``signoff run`` on all six configurations in signoff/ (SIGNOFF PASS on each),
-unless another run is named; the run of bd131ab gave the same figures. These runs took 3700 and
-3939 s of CPU time and 573 and 609 s of wall time on one 8-core machine, against 1434 s and
+unless another run is named; the runs of bd131ab, d0019e7 and 4b5b866 gave the same figures.
+These runs took 3328 to 4187 s of CPU time and 521 to 676 s of wall time on one 8-core machine, against 1434 s and
 220 s for 66212db with only the core drawn, so they no longer stay within R29's half of
 707c434 (2703 s): every channel bench's time point costs 2.5 to 3 times more with the five leaves
 extracted, at about the same count of points, and the model's fit now starts from three values
 of Cx (Design failures, drawing the other leaves). On two cores of a machine 2.5 times slower
-that is about 77 to 82 minutes against CI's 120.
+that is about 70 to 87 minutes against CI's 120.
 
 .. list-table::
    :header-rows: 1

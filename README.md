@@ -125,7 +125,7 @@ Known limitations:
 - rst_n must stay low until the supply is in range and be asserted again after any dip of the supply below 0.9 V (`make dips`, above). After a power-up hold that ends with the supply still low, or after such a dip, the summing nodes are left low and the pair starved; the start-up device then holds the outputs under vcm, or at some dips swings them rail to rail with the CMFB, until rst_n is pulsed (design review, R19, R24 and R33). The rearm row shows the recovery.
 - The residual holds for a jammer whose step is complete at least 0.85 us before the reset opens (`make arrival`, above). A jammer still ramping when the reset opens is stored only in part.
 - Device quantities are not available in the extracted core, so the OTA's headroom comes from `make headroom`, the headroom bench on the schematic without mismatch. On commit 743411b, and again on 534876d with the other leaves' schematics as drawn, its smallest vds minus vdsat was 26.4 mV at fs_hot (the load reference XMP1, whose VSD of 0.380 V sits 32 mV under its loads'; the loads themselves 58.7 mV), 88.2 mV at ss_cold and 121 mV at ff_hot, in reset and settled alike, and the reset gate read 0.65 (ff_hot) to 2.37 kohm (ss_cold). kick reached 0.3 V with 0.95 to 1.4 uA into each first-stage output, where the output common mode sat 40.6 to 51.3 mV under vcm. Headroom at fs_hot and at the ss corners stays thin.
-- With every leaf extracted a channel bench's time point costs 2.5 to 3 times what it did with only the core drawn, so `.ci/run` takes 3700 to 3940 s of CPU time on an 8-core machine (about 10 minutes of wall time there). On two cores of a machine 2.5 times slower that is about 77 to 82 minutes of CI's 120.
+- With every leaf extracted a channel bench's time point costs 2.5 to 3 times what it did with only the core drawn, so `.ci/run` took 3328 to 4187 s of CPU time on one 8-core machine over four clean-clone runs of the same circuit (bd131ab, 5b3875d, d0019e7 and 4b5b866; 9 to 11 minutes of wall time). On two cores of a machine 2.5 times slower that is about 70 to 87 minutes of CI's 120.
 - Magic's extraction adds the MIM top plate's overlap over its bottom plate to every MIM device, so the extracted Cin, Cf and Miller capacitors read about 4% above the kit's model of the drawn units. The ratios hold; the settled corner reads that much lower.
 - model_agreement is closest to its limit at ff_hot sample 3 (0.744), where the 0.5 us reset leaves that sample near a zero crossing of its settling and the 20% band is only 97 uV wide.
 - Every open item is listed in signoff/pending, which CI prints.
