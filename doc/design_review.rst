@@ -629,3 +629,10 @@ that is about 70 to 87 minutes against CI's 120.
        25 ps), which the first three drawings missed (83, 60 and 40.7 ps) and the driver's
        resizing on the extraction met.
      - Closed
+   * - R35
+     - The documents named neither the test-in pads' 0.9 V drive before test is set, nor that
+       reset_cycles 9 holds only from a settled channel.
+     - Moderate
+     - README and datasheet state both.
+     - Documents only.
+     - Closed

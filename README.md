@@ -205,7 +205,7 @@ The channel's box is about 0.29 mm2, of which the leaves fill 0.19 mm2; the spac
 | outp, outn | out | Differential output at vdd/2 common mode, 2 pF filter load a side |
 | iref | in | 10 uA from the bench into an NMOS diode |
 | test | in | 1 selects the test input |
-| test_inp, test_inn | in | Test-in pads, each loaded by 1 Mohm and 100 pF |
+| test_inp, test_inn | in | Test-in pads, each loaded by 1 Mohm and 100 pF. Driven by the tester at 0.9 V common mode, as the mixer output, before test is set. |
 | test_outp, test_outn | out | Test-out pads, each loaded by 1 Mohm and 100 pF |
 | clk | in | 16 MHz, sequencer only |
 | rst_n | in | Sequencer reset, active low |
@@ -214,7 +214,7 @@ The channel's box is about 0.29 mm2, of which the leaves fill 0.19 mm2; the spac
 
 ## Operation
 
-rst_n asserts at once and is released through a two-flop synchroniser. After its release the sequencer holds reset for 256 clock periods (16 us) whatever the strobe does, and then until the first strobe has been counted out, so the channel powers up in unity feedback and the summing nodes' common mode has time to follow the outputs through the reset path. rst_n must be held low until the supply is in range and asserted again after any dip of the supply below 0.9 V, because a hold that ends while the supply is still low, or such a dip, leaves the summing nodes low, and only the next power-up hold brings them back. Each rising edge of cw_on, after a two-flop synchroniser, starts a count of reset_cycles + 1 clock periods and asserts reset, and a new edge restarts the count. test passes a two-flop synchroniser too, and test_out_en is its synchronised value and not reset, registered, so the test-out gates and cboost are connected only while the channel is released. test and reset_cycles are static pins, so the tester selects the mode first and then strobes cw_on.
+rst_n asserts at once and is released through a two-flop synchroniser. After its release the sequencer holds reset for 256 clock periods (16 us) whatever the strobe does, and then until the first strobe has been counted out, so the channel powers up in unity feedback and the summing nodes' common mode has time to follow the outputs through the reset path. rst_n must be held low until the supply is in range and asserted again after any dip of the supply below 0.9 V, because a hold that ends while the supply is still low, or such a dip, leaves the summing nodes low, and only the next power-up hold brings them back. Each rising edge of cw_on, after a two-flop synchroniser, starts a count of reset_cycles + 1 clock periods and asserts reset, and a new edge restarts the count. test passes a two-flop synchroniser too, and test_out_en is its synchronised value and not reset, registered, so the test-out gates and cboost are connected only while the channel is released. test and reset_cycles are static pins, so the tester selects the mode first and then strobes cw_on. The tester must hold the test-in pads at 0.9 V common mode before it sets test. Pads left at 0 V when test is set pull the summing nodes down to ground, and the channel then fails to recover through the test-mode CW-on reset.
 
 ## Benches
 

@@ -11,7 +11,7 @@ Rishold is the receive-baseband offset canceller for the I channel of a mobile U
 | outp, outn | out | Differential output at vdd/2 common mode, for a 2 pF filter load a side |
 | iref | in | 10 uA reference current, sunk into an NMOS diode |
 | test | in | 1 selects the test input. Static: set before cw_on is strobed |
-| test_inp, test_inn | in | Test-in pads, 1 Mohm and 100 pF each on the tester side |
+| test_inp, test_inn | in | Test-in pads, 1 Mohm and 100 pF each on the tester side. Driven by the tester at 0.9 V common mode, as the mixer output, before test is set. |
 | test_outp, test_outn | out | Test-out pads, 1 Mohm and 100 pF each on the tester side |
 | clk | in | 16 MHz |
 | rst_n | in | Sequencer reset, active low, asserted at once and released through two flops. Held low until the supply is in range, and asserted again after any dip of the supply below 0.9 V |
@@ -22,9 +22,9 @@ Rishold is the receive-baseband offset canceller for the I channel of a mobile U
 
 - After rst_n is released the channel stays in reset for 256 clock periods and until the first strobe has been counted out, so it powers up in unity feedback.
 - Each rising edge of cw_on is synchronised by two flops and closes the reset three clock edges after the strobe. Reset opens reset_cycles + 1 periods later. A new edge during the count restarts it.
-- With reset_cycles = 63 (4 us) the residual 15 us after CW-on is the stored offset's tenth, 0.1 to 0.3 mV input-referred on the locked samples. The model puts the shortest safe setting at reset_cycles = 9 at tt and 18 at ss_hot (see the curves below), so 63 leaves a margin of about three and a half times in length.
+- With reset_cycles = 63 (4 us) the residual 15 us after CW-on is the stored offset's tenth, 0.1 to 0.3 mV input-referred on the locked samples. The model puts the shortest safe setting at reset_cycles = 9 at tt and 18 at ss_hot for a CW-on from a settled channel (see the curves below). A CW-on soon after a CW-off, with the outputs still saturated, needs a longer reset: reset_cycles 9 fails 1 mV in that case at tt.
 - A strobe one clock period wide is captured, because it always spans one rising edge. The sequencer's bench checks this case and every phase of the strobe against the clock.
-- test passes a two-flop synchroniser, cleared with the sequencer's other synchronisers, so a change of test reaches test_out_en on the third rising clock edge after it (125 to 187.5 ns at 16 MHz). test_out_en is the synchronised test and not reset, registered. It falls on the edge that closes the reset and rises one period after the reset opens, so the test pads and the extra Miller capacitance (cboost) are never connected during a reset. test and reset_cycles are static pins, set before cw_on is strobed and held while the count runs: the tester selects the mode first and then strobes cw_on.
+- test passes a two-flop synchroniser, cleared with the sequencer's other synchronisers, so a change of test reaches test_out_en on the third rising clock edge after it (125 to 187.5 ns at 16 MHz). test_out_en is the synchronised test and not reset, registered. It falls on the edge that closes the reset and rises one period after the reset opens, so the test pads and the extra Miller capacitance (cboost) are never connected during a reset. test and reset_cycles are static pins, set before cw_on is strobed and held while the count runs: the tester selects the mode first and then strobes cw_on. The tester must hold the test-in pads at 0.9 V common mode before it sets test. Pads left at 0 V when test is set pull the summing nodes down to ground, and the channel then fails to recover through the test-mode CW-on reset.
 - rst_n must stay low until the supply is in range, and must be asserted again after any dip of the supply below 0.9 V while the channel runs. Every dip swept that stayed at 0.9 V or above (1 to 30 us) left the channel back within 20 mV of its common mode 20 us later by itself, and so did dips to 0.7 V of up to 3 us; deeper or longer ones did not at some corner (supply dips, below). If the power-up hold ends while the supply is still low, or after such a dip, the summing nodes are left near 0.3 to 0.5 V and the input pair starved: the start-up device then holds the outputs 20 to 70 mV under vcm, or after some dips swings them rail to rail with the CMFB, and a CW-on reset is too short to bring the summing nodes back. An rst_n pulse once the supply is up recovers the channel through the next 16 us hold (rearm row).
 - The residual row holds for a jammer that has completed its step at least 0.85 us before the reset opens (about 3.3 us after CW-on at reset_cycles 63). A step that is still moving when the reset opens is stored only in part (see the arrival table below).
 - The output common mode is vdd/2 (0.81 to 0.99 V). It is a ratio of the supply, which keeps the tail sinks in saturation at 1.62 V; a 0.9 V level made from the bench current and a poly resistor would spread about 14%.
@@ -157,7 +157,7 @@ The model's settled corner lies within 1% of the ac bench's at every corner. Its
 
 Long records on the model, which `make model-records` makes, are from its run on commit bd131ab (the model bench at tt and ss_hot on the nominal netlist, every leaf extracted):
 
-- **Residual against reset length (300 mV step):** at tt, 84.7 mV at reset_cycles 3, 29.2 mV at 5, 5.68 mV at 7, 0.282 mV at 11, and under 1 uV from 23 on. At ss_hot, 128 mV at 3, 31.3 mV at 7, 1.33 mV at 11, 2.58 mV at 15 (the loop undershoots), and 0.083 mV at 23. Every setting from 9 (tt) or 18 (ss_hot) met 1 mV.
+- **Residual against reset length (300 mV step):** at tt, 84.7 mV at reset_cycles 3, 29.2 mV at 5, 5.68 mV at 7, 0.282 mV at 11, and under 1 uV from 23 on. At ss_hot, 128 mV at 3, 31.3 mV at 7, 1.33 mV at 11, 2.58 mV at 15 (the loop undershoots), and 0.083 mV at 23. Every setting from 9 (tt) or 18 (ss_hot) met 1 mV from a settled channel.
 - **Steps of each sign and size at reset_cycles 63:** every step from -300 to +300 mV left the same residual as no step. At reset_cycles 7 the residual at tt was 0.095 mV for 50 mV, 0.19 mV for 100 mV, 0.045 mV for 200 mV (near a zero crossing of the settling) and 5.68 mV for 300 mV, and at ss_hot 0.91, 1.82, 4.6 and 31.3 mV, the same within 1% for either sign.
 - **FM0 eye:** the 40 kbps eye 20 us after CW-on was 99.9 to 100.2% of the settled eye at the six corners (eye_model row of the clean-clone run of 5b3875d above).
 
