@@ -630,8 +630,8 @@ that is about 70 to 87 minutes against CI's 120.
        resizing on the extraction met.
      - Closed
    * - R35
-     - The documents named neither the test-in pads' 0.9 V drive before test is set, nor that
-       reset_cycles 9 holds only from a settled channel.
+     - Cases run on the extracted channel: the documents named neither the test-in pads' 0.9 V
+       drive before test is set, nor that reset_cycles 9 holds only from a settled channel.
      - Moderate
      - README and datasheet state both.
      - Documents only.
